@@ -1,0 +1,32 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+
+.PHONY: all build test unit signoff clean
+
+all: build
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+build: $(STAMP)
+	$(PY) -m carrel.build --out build
+
+unit: $(STAMP)
+	$(PY) -m pytest -q
+
+# Every step runs even when one fails, so a broken unit test still shows the sign-off verdicts.
+test: build
+	@status=0; \
+	for step in "$(PY) -m pytest -q" "signoff run signoff/primitives.toml" "signoff run signoff/preamp.toml"; do \
+		start=$$(date +%s); \
+		$$step || status=1; \
+		echo "== $$step: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+import argparse
+from pathlib import Path
+
+from carrel.devices.cells import device_cells
+from carrel.netlist import cell_devices, load_sizing, render
+
+SIZING = "designs/preamp/sizing.toml"
+
+
+def design_cells(sizing_path=SIZING):
+    from designs.preamp import layout
+
+    sizing = load_sizing(sizing_path)
+    devices = cell_devices(sizing, "fbcell")
+    schematic = render("fbcell.spice.j2", "fbcell", devices, sizing_path)
+    return {"fbcell": (layout.fbcell(devices, sizing["fbcell"]["rows"]), schematic)}
+
+
+def build(root, only=None, sizing_path=SIZING):
+    gds = Path(root) / "gds"
+    netlist = Path(root) / "netlist"
+    gds.mkdir(parents=True, exist_ok=True)
+    netlist.mkdir(parents=True, exist_ok=True)
+    cells = device_cells() | design_cells(sizing_path)
+    for name, (canvas, schematic) in cells.items():
+        if only and name not in only:
+            continue
+        canvas.write(gds / f"{name}.gds")
+        (netlist / f"{name}.spice").write_text(schematic)
+    return sorted(cells)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Build every layout and netlist into a build folder.")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--sizing", default=SIZING)
+    parser.add_argument("cells", nargs="*")
+    arguments = parser.parse_args()
+    for name in build(arguments.out, arguments.cells, arguments.sizing):
+        print(name)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,3 @@
+from carrel.devices.mos import DeviceError
+
+__all__ = ["DeviceError"]
