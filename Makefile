@@ -2,6 +2,8 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
+BUILT := build/.built
+SOURCES := $(shell find carrel designs -name '*.py' -o -name '*.j2' -o -name '*.toml')
 
 .PHONY: all build test unit signoff clean
 
@@ -12,8 +14,11 @@ $(STAMP): pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e .
 	touch $@
 
-build: $(STAMP)
+build: $(BUILT)
+
+$(BUILT): $(STAMP) $(SOURCES)
 	$(PY) -m carrel.build --out build
+	touch $@
 
 unit: $(STAMP)
 	$(PY) -m pytest -q

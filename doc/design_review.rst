@@ -75,3 +75,93 @@ First review of the plan
      - schedule
      - The first issue places the gain cell with klayout.db and leaves the laygo2 grids to the primitives step.
      - issue plan
+
+Second review of the plan
+-------------------------
+
+Two cases came from a second reading of the plan and the specification. Each was run on the shortest circuit that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - S1
+     - With the shift resistor in the follower's source, stage 1 drives Rs2 || Rf1 (about 0.8 kohm) through about 7.5 kohm. A run of the stage-1 cell loaded by Rf1 = 4.5 kohm and Rs2 = 1 kohm gave loaded A1 = 2.75 at tt 27 C and 2.10 at sf 85 C.
+     - binding rows
+     - The shift moves between the drain and the follower's gate, with a PTAT sink current and a MIM bypass. A cascode on the input device lifts the drain gain, which the input device's gm/gds of 45 to 60 capped near 50. Both changes were reviewed (cases L and C below).
+     - fbcell_loaded_gain row (fbcell_loop bench, extracted, 15 corners): 57.0 or more
+   * - S2
+     - The offsets need at least 0.3 V / 6 kohm = 50 uA and 0.3 V / 5 kohm = 60 uA, both through the stage-2 follower, which the 50 uA bias allowance does not hold. With the xhigh_po tc1 that ngspice leaves out, the budget reaches 1.05 to 1.11 mA on silicon at 85 C.
+     - binding row on silicon
+     - Not built yet. The rule is in doc/fbcell.md (bias cell): count both offsets and the tc1, and run the supply current at 85 C with silicon resistances against 1.0 mA.
+     - miss:supply_current_silicon_85c until the bias cell and the op bench exist
+
+Review of the cascoded gain cell
+--------------------------------
+
+The stage-1 cell that fixes S1 (cascode, shift at the follower gate, PTAT shift sink on its own pin, 5 by 5 um bypass, 50 uA follower) was reviewed by a reviewer who had no part in it. The reviewer closed the cell's first-guess circuit with Cdet and a charge impulse, standing in ideal noiseless stages for stages 2 and 3, so the channel figures are best cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - The cascode takes away the Miller capacitance that the plan relies on. At Cdet 15 pF the loop peaks 1.20 to 1.40 times its DC value and the output undershoots 10 to 18%, and the gain moves 16 to 25% from 5 to 15 pF.
+     - rise and linearity at risk, cdet stretch row
+     - A Miller capacitor from the input to the cascode drain, sized with Rf1 and the stage-2 gain on the extracted cell (0.3 pF gave peaking of 1.14 to 1.25).
+     - miss:fbcell_compensation; the channel analysis, impulse and cdet benches
+   * - C2
+     - The 50 uA follower gains only 0.27 to 0.37 into Rf1 || Rs2, so the drain swings 201 to 245 mV at -150 fC and the follower gain moves with the pulse. Linearity reaches 5.7% at tt_27 and 18.9% at sf_85.
+     - binding row (linearity)
+     - Size the follower for the peak load current and plan the drain window on the real swing. No single change tried closed the row.
+     - miss:fbcell_follower_drive; linearity bench
+   * - C3
+     - As stage 2 the same cell does not bias. The drain sits at 1.09 to 1.19 V, leaving the load 7 to 110 mV, at most corners.
+     - binding rows
+     - Stage 2 gets its own level plan with a tracking bias and a stronger follower, or no cascode. The generic cell takes the cascode as an option.
+     - build:netlist:fbcell; op bench printing every load Vsd and cascode Vds
+   * - C4
+     - As stage 3 the cell cannot swing +300 mV (239 mV at fs_m40).
+     - binding rows
+     - As C3.
+     - build:netlist:fbcell; stage-3 DC transfer
+   * - C5
+     - The shift sink's noise current flows through 44.3 kohm into the follower gate. Stage 1 alone reaches 3540 e- at tt_27 and 4055 e- at sf_85, 1960 e- of it from the sink.
+     - binding row (ENC)
+     - A larger bypass (about 1 pF brings tt_27 to 2584 e-) and a filtered vbs in every channel, traded against area.
+     - miss:fbcell_shift_noise; noise bench
+   * - C6
+     - ngspice gives the res_xhigh_po body no thermal noise: 1.50 nV/rtHz for 4.5 kohm against 8.64 nV/rtHz from 4kTR.
+     - sign-off (ENC read low)
+     - Noise benches add a noise-only stand-in for every xhigh_po resistor, and the hand formula is compared term by term.
+     - tests/test_kit_models.py (listed miss:xhigh_po_body_noise); noise bench
+   * - C7
+     - With the cascoded cell in all three stages, both offsets and four bias references, the supply current is about 871 uA at tt and 1.02 to 1.07 mA at ff_85.
+     - binding row (supply current)
+     - Scale stages 2 and 3, bring reference branches to a few uA and share the vbc and vbs generators.
+     - miss:supply_current_silicon_85c; op bench at ff_85
+   * - C8
+     - The device area leaves no margin in the 10000 um2 channel.
+     - binding row (area)
+     - The stage-1 cell as first drawn measures 10662 um2 on its own (this landing's preamp run). The channel sizing brings the load to L = 1 um or less area and sets the budget with C1 and C5 included.
+     - miss:channel_area; area row
+   * - C9
+     - The PTAT shift generator has a zero-current state and no start-up. With no shift current A1 at sf_85 falls from 58 to 9.2 while the channel still gives an output.
+     - binding rows at hot corners
+     - The bias cell's PTAT core gets a start-up.
+     - build:netlist:channel; supply-ramp transient at every corner without a nodeset
+   * - C10
+     - With the cascode, halving the input width makes the rise faster (6.69 to 6.15 ns at tt_27, 7.42 to 6.81 ns at ss_85), so the planted fault cannot break a maximum-rise row.
+     - sign-off at release
+     - None, because the design is not weakened. R7 stands with its sense reversed.
+     - build:fault:halved_input_width, then a listed miss with this figure

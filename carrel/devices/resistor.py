@@ -84,12 +84,6 @@ def draw(device, name=None, layout=None, kit="sky130A", space=SEGMENT_SPACE):
             segment_heads.append(li)
         heads.append(segment_heads)
 
-    # SERIES LINKS
-    for index in range(device.segments - 1):
-        end = 1 if index % 2 == 0 else 0
-        first, second = heads[index][end], heads[index + 1][end]
-        canvas.rect("li", first.left, first.bottom, second.right, first.top)
-
     # IMPLANTS
     array = kdb.Box(0, 0, device.segments * width + (device.segments - 1) * space, total)
     urpm = grow(array, rule_nm("rpm.3"))
@@ -112,10 +106,13 @@ def draw(device, name=None, layout=None, kit="sky130A", space=SEGMENT_SPACE):
             canvas.box("met1", metal)
             pair.append(metal)
         metal_heads.append(pair)
+
+    # SERIES LINKS
     for index in range(device.segments - 1):
         end = 1 if index % 2 == 0 else 0
-        first, second = metal_heads[index][end], metal_heads[index + 1][end]
-        canvas.rect("met1", first.left, first.bottom, second.right, first.top)
+        for layer, boxes in (("li", heads), ("met1", metal_heads)):
+            first, second = boxes[index][end], boxes[index + 1][end]
+            canvas.rect(layer, first.left, first.bottom, second.right, first.top)
 
     last_end = 1 if device.segments % 2 == 1 else 0
     terminals = {"r0": ("met1", metal_heads[0][0]), "r1": ("met1", metal_heads[-1][last_end])}

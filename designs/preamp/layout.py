@@ -46,21 +46,8 @@ class Block:
             y = dy + bounds.top + ROW_GAP
         return y
 
-    def resistor(self, device, nets, x, y):
-        drawn = self._drawn(("res", device), lambda: resistor.draw(device, layout=self.top.layout))
-        bounds = drawn.canvas.bbox()
-        dx, dy = x - bounds.left, y - bounds.bottom
-        self.top.place(drawn.canvas, dx, dy)
-        self.extent += bounds.moved(dx, dy)
-        for terminal, (layer, box) in drawn.terminals.items():
-            box = box.moved(dx, dy)
-            centre = box.center()
-            pads = via_stack(self.top, centre.x, centre.y, layer, "met4")
-            self.posts.append((nets[terminal], pads["met4"]))
-        return bounds.moved(dx, dy)
-
-    def capacitor(self, device, nets, x, y):
-        drawn = self._drawn(("cap", device), lambda: capacitor.draw(device, layout=self.top.layout))
+    def _place(self, drawn, x, y, nets):
+        """Place a drawn passive with its corner at (x, y) and post every terminal on met4."""
         bounds = drawn.canvas.bbox()
         dx, dy = x - bounds.left, y - bounds.bottom
         self.top.place(drawn.canvas, dx, dy)
@@ -72,6 +59,14 @@ class Block:
                 box = via_stack(self.top, centre.x, centre.y, layer, "met4")["met4"]
             self.posts.append((nets[terminal], box))
         return bounds.moved(dx, dy)
+
+    def resistor(self, device, nets, x, y):
+        drawn = self._drawn(("res", device), lambda: resistor.draw(device, layout=self.top.layout))
+        return self._place(drawn, x, y, nets)
+
+    def capacitor(self, device, nets, x, y):
+        drawn = self._drawn(("cap", device), lambda: capacitor.draw(device, layout=self.top.layout))
+        return self._place(drawn, x, y, nets)
 
     def ring(self, kind, metal_side="top", dividers=()):
         """A tap ring round everything placed so far, metal only on one side, with vertical

@@ -1,0 +1,83 @@
+# Feedback gain cell
+
+The feedback gain cell `fbcell` is the one cell from which all three stages of the channel are built. This note covers its stage-1 form, which is drawn and signed off now. Stages 2 and 3 add a series input resistor and an offset-current input, and come with the channel's netlist.
+
+## Circuit
+
+A common-source nfet_01v8_lvt input device, with an nfet_01v8_lvt cascode above it, works into a pfet_01v8_lvt current-source load. The drain drives a native nfet_03v3_nvt follower through a level-shift resistor. The follower's output is the cell output, and a segmented res_xhigh_po resistor Rf feeds it back to the input.
+
+The level shift sits between the drain and the follower's gate. A small sink current pulls the follower gate down through it, so the drain stands a fixed drop above the gate, and a 5 by 5 um MIM capacitor bypasses it. The follower then drives the load directly. This replaces the plan's shift in the follower's source, which put about 7.5 kohm in series with the output (review case S1 in `doc/design_review.rst`).
+
+The cascode is there because the input device's gm/gds at L = 0.35 um is only 45 to 60. Without it the drain gain tops out near 50, and loaded A1 stays between 12 and 23 whatever the follower current.
+
+| port | direction | function |
+|---|---|---|
+| in | input | stage input, DC level near the input device's Vgs |
+| out | output | follower output, equal to in at DC |
+| vdd | supply | 1.2 V |
+| vss | ground | ground and the only substrate tie |
+| vbp | bias | gate of the load |
+| vbn | bias | gate of the follower sink |
+| vbc | bias | gate of the cascode |
+| vbs | bias | gate of the shift sink, from a PTAT current |
+
+## Sizes
+
+Sizes live in `designs/preamp/sizing.toml`, which both the netlist template and the layout generator read. The values below are first guesses from the circuit study of case S1. The channel analysis sizes every one of them again.
+
+| device | kit cell | size | operating point at tt |
+|---|---|---|---|
+| input | nfet_01v8_lvt | W 1500 um, L 0.35 um, 300 fingers | about 325 uA |
+| cascode | nfet_01v8_lvt | W 750 um, L 0.35 um, 150 fingers | |
+| load | pfet_01v8_lvt | W 800 um, L 2 um, 80 fingers | |
+| shift | res_xhigh_po_0p69 | two segments of 7.02 um, 44.3 kohm | |
+| bypass | cap_mim_m3_1 | 5 by 5 um, about 53 fF | |
+| shift sink | nfet_01v8_lvt | W 5 um, L 1 um | 3.6 to 6 uA, PTAT |
+| follower | nfet_03v3_nvt | W 10 um, L 0.5 um | about 50 uA |
+| follower sink | nfet_01v8_lvt | W 50 um, L 1 um, 10 fingers | |
+| Rf | res_xhigh_po_1p41 | four segments of 0.73 um, 4.5 kohm | |
+
+Rf and the shift resistor are netlisted as their segments in series, as drawn, so the schematic carries the head resistance of every segment.
+
+## Results
+
+The bench `benches/fbcell_loop.sp` loads the cell with Rf and a 1 kohm stage-2 input resistor held at the input's DC level, and measures the loaded open-loop gain at 100 kHz with an AC current into `in`. Its bias is ideal sources into diode-connected kit devices, which stand in for the bias cell. The figures below come from `signoff run signoff/preamp.toml` on the extracted layout at all 15 locked corners, in the CI run of commit 0b69682.
+
+| row | limit | worst | corner | range |
+|---|---|---|---|---|
+| loaded A1 | at least 40 | 57.0 | sf_85 | 57.0 to 110.1 |
+| input device Vds | at least 300 mV | 310.2 mV | ff_hh_85_1v14 | 310.2 to 327.2 mV |
+| load Vsd at the top of a 140 mV drain swing | at least 200 mV | 258.3 mV | fs_m40 | 258.3 to 624.6 mV |
+
+The Vsd row subtracts the 140 mV swing from the quiescent figure, so it does not show the fall of A1 at the top of the swing. The circuit study found A1 down to 31.7 there at fs -40 C, which the linearity bench of the channel will judge.
+
+## Layout
+
+The layout is placed with klayout.db from the same sizing file. Devices are arrays of identical rows, each drawn by the base-device generator. Every terminal strap runs out to a vertical met4 spine of its net beside the array, and the spines rise to one met3 track per net above the cell, where the ports are labelled.
+
+- The input device and the cascode share one substrate tap ring. Each is split over two columns with a tap strip between them, so that no diffusion lies more than 15 um from a tap (Magic's LU.2 and LU.3).
+- The load sits in its own n-well with an n-tap ring and a middle strip.
+- The follower and both sinks share a second substrate ring. The native follower keeps 1 um more from its neighbours for its thick-oxide layers.
+- The resistors and the MIM capacitor stand to the right, each terminal brought to met4 where it lies.
+
+The cell passes the kit's DRC in KLayout and Magic, LVS and extraction. It measures 10662 um2, more than the whole channel's 10000 um2 limit. The load (1824 um2 of diffusion at L = 2 um) and the input pair dominate, and the sizing of the channel has to bring the three stages, the bias and the test capacitor inside the limit.
+
+## Rules for the bias cell
+
+The bias cell is not drawn yet. The cell and the reviews above set these rules for it:
+
+- The shift current is PTAT and is made as a voltage over an xhigh_po resistor of the shift resistor's kind, so the shift does not move with the resistor's corner or its temperature coefficient. With a constant current the drain spans 0.40 to 0.85 V over the corners, and on silicon (the kit's tc1 applied by hand) A1 falls to 28.8 at sf 85 C.
+- The cascode gate is a fixed drop over the cascode's Vgs, made the same way. A fixed current through xhigh_po put the input device at 273 mV Vds at the low-resistance corners, in the first run of this bench.
+- The supply-current budget counts both offset currents (at least 50 and 60 uA) and the xhigh_po resistors' temperature coefficient, and the supply current at 85 C with every xhigh_po resistor at its silicon value is a run of its own against 1.0 mA (review case S2).
+- The PTAT core has a start-up, because with no shift current the channel still works at a sixth of its A1 (review case C9).
+- vbs and vbp are filtered in every channel. Their reference noise reaches the drain through the shift resistor and the load (review cases C5 and its note on vbp).
+
+## Open faults of this first guess
+
+The review of this cell (cases C1 to C10 in `doc/design_review.rst`) found that the first guess does not yet serve the channel. Each fault is listed in `signoff/pending` until the channel's sizing closes it.
+
+- Without a Miller capacitor the loop peaks with Cdet at 15 pF (C1).
+- The 50 uA follower is too weak for Rf1 || Rs2 at the peak of a large pulse, which costs linearity (C2).
+- The shift sink's noise through the shift resistor dominates ENC unless the bypass grows to about 1 pF (C5).
+- The same cell cannot serve as stage 2 or 3 with its cascode and this level plan (C3, C4). The generic cell takes the cascode as an option, and stages 2 and 3 get their own level plan.
+- The noise benches must add the res_xhigh_po body noise that ngspice leaves out (C6).
