@@ -101,6 +101,51 @@ Two cases came from a second reading of the plan and the specification. Each was
      - Not built yet. The rule is in doc/fbcell.md (bias cell): count both offsets and the tc1, and run the supply current at 85 C with silicon resistances against 1.0 mA.
      - miss:supply_current_silicon_85c until the bias cell and the op bench exist
 
+Review of the moved level shift
+-------------------------------
+
+The move of the shift to the follower's gate, before the cascode was added, was reviewed on its own by a second reviewer who had no part in it, with small ngspice runs of one gain cell at a time. The reviewer named these cases S1 to S6; they are L1 to L6 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - Without a cascode the input device's gm/gds is 40 to 45 at Vds 0.3 V, so loaded A1 is 17 to 33 even with a 200 to 400 uA follower, and a wide follower pulls its gate to 0.08 to 0.14 V at 85 C.
+     - plan target, two stretch rows
+     - The cascode on the input device (reviewed in C below). The follower stays narrow so its gate keeps 0.15 V at 85 C.
+     - fbcell_loaded_gain row: 57.0 or more at every corner
+   * - L2
+     - Followers sized for their loads, the shift sinks and both offsets come to 865 to 1015 uA at tt before the bias cell, 1.06 to 1.12 mA at ff_85 by the plan's factor.
+     - binding row (supply current)
+     - None inside the change. The current split is reopened with the channel sizing.
+     - miss:supply_current_silicon_85c; op bench at ff_85 and ff_hh_85_1v14
+   * - L3
+     - The 0.15 V shift that stage 1 needs breaks linearity when cold in stages 2 and 3: 12.6% at fs_m40 in stage 2 and 5.4% in stage 3.
+     - binding row (linearity)
+     - The shift is set per stage from the DC table (none in stage 2, about 0.075 V in stage 3), and stages 2 and 3 keep Vds of at least Vdsat + 0.1 V rather than 0.3 V.
+     - build:netlist:fbcell; linearity bench at fs_m40, ss_m40, sf_85 and ff_hh_85_1v14
+   * - L4
+     - The shift sink's current noise reaches the drain multiplied by the shift network: 2140 e- at tt and 2370 e- at sf_85 in quadrature with Cb = 1 pF, and over 7000 e- without it.
+     - binding row (ENC)
+     - A larger Cb in stage 1 (3 pF takes the sink's share to 150 e-) and an RC filter on the sink gate. The hand noise formula carries the sink's term.
+     - miss:fbcell_shift_noise; noise bench and the ENC proof
+   * - L5
+     - Stage 3 without the bypass peaks by 7.3 to 49 at 124 to 188 MHz with cload 1 pF, and still by 1.3 to 2.2 with a 0.1 pF Miller capacitor.
+     - binding rows (rise, gain, linearity)
+     - Stage 3 keeps its bypass and gets a Miller capacitor of about 0.1 pF, which flattens it (peak 0.94 to 0.96).
+     - build:netlist:channel; stage-3 closed-loop AC with cload 1 pF and the impulse bench
+   * - L6
+     - A2 of about 27 with a feedback factor of 1/7 gives a stage-2 gain near -4.7 rather than -6, and 1.57 mV/fC against the 1.4 floor.
+     - binding row (charge gain margin)
+     - Rf2/Rs2 is set from the simulated loop gain (about 8 for a gain of 6).
+     - build:analysis:poles; impulse bench and the lcapy proof
+
 Review of the cascoded gain cell
 --------------------------------
 

@@ -36,8 +36,9 @@ The Python packages are pinned in `pyproject.toml` and all come from PyPI: laygo
 | `carrel/devices` | base devices drawn with klayout.db (nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, res_xhigh_po, substrate and n-well taps), their test cells, and the routing helpers |
 | `carrel/netlist` | Jinja2 netlist templates |
 | `designs/preamp` | sizing file and layout generator of the channel's cells |
+| `benches` | ngspice decks that `signoff` runs on the extracted netlists |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
 | `tests` | unit tests; `tests/cases` holds inputs the project writes, `tests/fixtures` files taken from elsewhere |
-| `doc` | design notes, the design review table and the sign-off timing |
+| `doc` | the gain cell's design note (`fbcell.md`), the design review table (`design_review.rst`) and the flow with its sign-off time (`flow.md`) |
 
 The locked specification is copied from the project's shared lock with `rsync -rl --exclude pending ../shared/lock/ .` and must stay equal to it. `signoff run` compares the copy.

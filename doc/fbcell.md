@@ -66,7 +66,7 @@ The cell passes the kit's DRC in KLayout and Magic, LVS and extraction. It measu
 
 The bias cell is not drawn yet. The cell and the reviews above set these rules for it:
 
-- The shift current is PTAT and is made as a voltage over an xhigh_po resistor of the shift resistor's kind, so the shift does not move with the resistor's corner or its temperature coefficient. With a constant current the drain spans 0.40 to 0.85 V over the corners, and on silicon (the kit's tc1 applied by hand) A1 falls to 28.8 at sf 85 C.
+- The shift current is PTAT and is made as a voltage over an xhigh_po resistor of the shift resistor's kind, so the shift does not move with the resistor's corner or its temperature coefficient. With a constant current the drain spans 0.40 to 0.85 V over the corners, and with every xhigh_po resistor scaled to its silicon value A1 falls to 28.8 at sf 85 C.
 - The cascode gate is a fixed drop over the cascode's Vgs, made the same way. A fixed current through xhigh_po put the input device at 273 mV Vds at the low-resistance corners, in the first run of this bench.
 - The supply-current budget counts both offset currents (at least 50 and 60 uA) and the xhigh_po resistors' temperature coefficient, and the supply current at 85 C with every xhigh_po resistor at its silicon value is a run of its own against 1.0 mA (review case S2).
 - The PTAT core has a start-up, because with no shift current the channel still works at a sixth of its A1 (review case C9).
@@ -79,5 +79,6 @@ The review of this cell (cases C1 to C10 in `doc/design_review.rst`) found that 
 - Without a Miller capacitor the loop peaks with Cdet at 15 pF (C1).
 - The 50 uA follower is too weak for Rf1 || Rs2 at the peak of a large pulse, which costs linearity (C2).
 - The shift sink's noise through the shift resistor dominates ENC unless the bypass grows to about 1 pF (C5).
-- The same cell cannot serve as stage 2 or 3 with its cascode and this level plan (C3, C4). The generic cell takes the cascode as an option, and stages 2 and 3 get their own level plan.
+- The same cell cannot serve as stage 2 or 3 with its cascode and this level plan (C3, C4). The generic cell takes the cascode as an option, and stages 2 and 3 get their own level plan, with the shift set per stage from the DC table (L3).
+- Stage 3 keeps its bypass and gets a Miller capacitor of about 0.1 pF, or it peaks with cload at 1 pF (L5).
 - The noise benches must add the res_xhigh_po body noise that ngspice leaves out (C6).
