@@ -28,7 +28,7 @@ def resistor_noise(tmp_path_factory):
         pytest.fail("ngspice is not on PATH")
     folder = tmp_path_factory.mktemp("resistor_noise")
     deck = (ROOT / "tests/cases/resistor_noise.sp").read_text()
-    deck = deck.replace("/opt/pdk", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    deck = deck.replace("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
     (folder / "run.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)

@@ -1,5 +1,5 @@
 thermal noise of one res_xhigh_po_1p41 against an ideal resistor
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 
 * DEVICES
