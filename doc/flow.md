@@ -9,7 +9,7 @@
 
 ## Sign-off time
 
-These figures come from one run of `.ci/run` on a clean clone of commit 0b69682, with an empty HOME, on the 8-core machine (2026-12-23). The check times are the `seconds` of each check in report.json. The bench time per run is read from the start and end stamps of the `run.log` files under `build/signoff/preamp/spec/fbcell_loop`.
+These figures come from one run of `.ci/run` on a clean clone of commit 0b69682, with an empty HOME, on the 8-core machine (2026-12-23). The check times are the `seconds` of each check in report.json, and the phase times are what `.ci/run` and `make test` printed.
 
 | step | time |
 |---|---|
@@ -26,7 +26,7 @@ These figures come from one run of `.ci/run` on a clean clone of commit 0b69682,
 | preamp: whole run | 7 s |
 | whole CI | 0.7 min |
 
-Each ngspice run of `fbcell_loop` (operating point and one AC point) takes about 2.5 s, most of it loading the model library. signoff runs the corners side by side, so 15 corners cost about two rounds of that on 8 cores.
+signoff runs the corners side by side. The 15 `run.log` files under `build/signoff/preamp/spec/fbcell_loop` were last written within 2.5 s of each other, inside a spec check of 6.1 s. We read only those end stamps, so the time of a single ngspice run was not measured; the design review puts the model loading alone at about 3.5 s a start.
 
 ## Budget for the channel
 
