@@ -94,7 +94,7 @@ Two cases came from a second reading of the plan and the specification. Each was
      - With the shift resistor in the follower's source, stage 1 drives Rs2 || Rf1 (about 0.8 kohm) through about 7.5 kohm. A run of the stage-1 cell loaded by Rf1 = 4.5 kohm and Rs2 = 1 kohm gave loaded A1 = 2.75 at tt 27 C and 2.10 at sf 85 C.
      - binding rows
      - The shift moves between the drain and the follower's gate, with a PTAT sink current and a MIM bypass. A cascode on the input device lifts the drain gain, which the input device's gm/gds of 45 to 60 capped near 50. Both changes were reviewed (cases L and C below).
-     - fbcell_loaded_gain row (fbcell_loop bench, extracted, 15 corners): 57.0 or more
+     - fbcell_loaded_gain row (fbcell_loop bench, RC-extracted, 15 corners): 42.5 or more
    * - S2
      - The offsets need at least 0.3 V / 6 kohm = 50 uA and 0.3 V / 5 kohm = 60 uA, both through the stage-2 follower, which the 50 uA bias allowance does not hold. With the xhigh_po tc1 that ngspice leaves out, the budget reaches 1.05 to 1.11 mA on silicon at 85 C.
      - binding row on silicon
@@ -119,7 +119,7 @@ The move of the shift to the follower's gate, before the cascode was added, was 
      - Without a cascode the input device's gm/gds is 40 to 45 at Vds 0.3 V, so loaded A1 is 17 to 33 even with a 200 to 400 uA follower, and a wide follower pulls its gate to 0.08 to 0.14 V at 85 C.
      - plan target, two stretch rows
      - The cascode on the input device (reviewed in C below). The follower stays narrow so its gate keeps 0.15 V at 85 C.
-     - fbcell_loaded_gain row: 57.0 or more at every corner
+     - fbcell_loaded_gain row: 42.5 or more at every corner, RC-extracted
    * - L2
      - Followers sized for their loads, the shift sinks and both offsets come to 865 to 1015 uA at tt before the bias cell, 1.06 to 1.12 mA at ff_85 by the plan's factor.
      - binding row (supply current)

@@ -41,13 +41,15 @@ Rf and the shift resistor are netlisted as their segments in series, as drawn, s
 
 ## Results
 
-The bench `benches/fbcell_loop.sp` loads the cell with Rf and a 1 kohm stage-2 input resistor held at the input's DC level, and measures the loaded open-loop gain at 100 kHz with an AC current into `in`. Its bias is ideal sources into diode-connected kit devices, which stand in for the bias cell. The figures below come from `signoff run signoff/preamp.toml` on the extracted layout at all 15 locked corners, in the CI run of commit 0b69682.
+The bench `benches/fbcell_loop.sp` loads the cell with Rf and a 1 kohm stage-2 input resistor held at the input's DC level, and measures the loaded open-loop gain at 100 kHz with an AC current into `in`. Its bias is ideal sources into diode-connected kit devices, which stand in for the bias cell. The figures below come from `signoff run signoff/preamp.toml` on the RC-extracted layout (`parasitics = "rc"`) at all 15 locked corners, in the `.ci/run` of commit dccdcfd on a clean clone.
 
 | row | limit | worst | corner | range |
 |---|---|---|---|---|
-| loaded A1 | at least 40 | 57.0 | sf_85 | 57.0 to 110.1 |
-| input device Vds | at least 300 mV | 310.2 mV | ff_hh_85_1v14 | 310.2 to 327.2 mV |
-| load Vsd at the top of a 140 mV drain swing | at least 200 mV | 258.3 mV | fs_m40 | 258.3 to 624.6 mV |
+| loaded A1 | at least 40 | 42.5 | sf_85 | 42.5 to 76.6 |
+| input device Vds | at least 300 mV | 309.9 mV | ff_hh_85_1v14 | 309.9 to 327.3 mV |
+| load Vsd at the top of a 140 mV drain swing | at least 200 mV | 266.9 mV | fs_m40 | 266.9 to 636.1 mV |
+
+Wire resistance costs a quarter of A1. With capacitance-only extraction (CI run of commit 0b69682) the same rows gave A1 of 57.0 to 110.1, Vds of 310.2 to 327.2 mV and Vsd of 258.3 to 624.6 mV. The loss is largest at -40 C (A1 falls to 0.68 of its capacitance-only figure at ff_ll_m40) and least at 85 C (0.79 at fs_85), the way source degeneration by a fixed wire resistance would scale with the input device's gm. We have not isolated the cause beyond that comparison of the two runs. The channel's sizing has to keep A1 with margin under RC extraction, and the input device's source wiring is to be drawn for a few ohms.
 
 The Vsd row subtracts the 140 mV swing from the quiescent figure, so it does not show the fall of A1 at the top of the swing. The circuit study found A1 down to 31.7 there at fs -40 C, which the linearity bench of the channel will judge.
 

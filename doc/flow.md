@@ -4,39 +4,47 @@
 
 | configuration | cells | checks that run | benches |
 |---|---|---|---|
-| `signoff/primitives.toml` | one test cell for every base device | drc (KLayout and Magic), lvs (Magic and Netgen), pex (Magic, capacitance only) | none yet; the mirror bench comes with the mirror primitive |
+| `signoff/primitives.toml` | one test cell for every base device | drc (KLayout and Magic), lvs (Magic and Netgen), pex (Magic, RC) | none yet; the mirror bench comes with the mirror primitive |
 | `signoff/preamp.toml` | `fbcell` (stage-1 form) | drc, lvs, pex, spec | `fbcell_loop` on the extracted netlist at all 15 locked corners |
+
+## Pending rows
+
+`signoff/pending` names each item that fails, one row per item with its own reason, and never an umbrella row such as `preamp:spec:*` over a check that has met items. An umbrella would also cover the met rows, so one of them could be missed again without CI failing. A schematic item (`charge_gain/schematic`) gets its own row when it exists and fails, a fault gets a named row (`preamp:faults:NAME`) only while it is not caught, and a row goes as soon as nothing under it fails.
+
+## Extraction
+
+Every cell is extracted with `parasitics = "rc"`, so the benches see wire resistance as well as capacitance. Magic's resistance extraction runs on every cell we have, the resistor and MIM test cells included, so no cell keeps capacitance-only extraction.
 
 ## Sign-off time
 
-These figures come from one run of `.ci/run` on a clean clone of commit 0b69682, with an empty HOME, on the 8-core machine (2026-12-23). The check times are the `seconds` of each check in report.json, and the phase times are what `.ci/run` and `make test` printed.
+These figures come from one run of `.ci/run` on a clean clone of commit dccdcfd, with an empty HOME, on the 8-core machine (2026-12-23), with RC extraction on every cell. The check times are the `seconds` of each check in report.json, and the phase times are what `.ci/run` and `make test` printed. The capacitance-only run of commit 0b69682 is given beside it.
 
-| step | time |
-|---|---|
-| virtual environment and build (`make`) | 0.5 min |
-| unit tests | 1 s |
-| primitives: drc | 3.1 s |
-| primitives: lvs | 0.6 s |
-| primitives: pex | 0.6 s |
-| primitives: whole run | 3 s |
-| preamp: drc | 5.9 s |
-| preamp: lvs | 2.2 s |
-| preamp: pex | 2.2 s |
-| preamp: spec, 15 corners of one bench | 6.1 s |
-| preamp: whole run | 7 s |
-| whole CI | 0.7 min |
+| step | RC (dccdcfd) | capacitance only (0b69682) |
+|---|---|---|
+| virtual environment and build (`make`) | 0.5 min | 0.5 min |
+| unit tests | 5 s | 1 s |
+| primitives: drc | 5.2 s | 3.1 s |
+| primitives: lvs | 0.8 s | 0.6 s |
+| primitives: pex | 1.6 s | 0.6 s |
+| primitives: whole run | 6 s | 3 s |
+| preamp: drc | 5.3 s | 5.9 s |
+| preamp: lvs | 2.9 s | 2.2 s |
+| preamp: pex | 7.7 s | 2.2 s |
+| preamp: spec, 15 corners of one bench | 14.7 s | 6.1 s |
+| preamp: whole run | 15 s | 7 s |
+| whole CI | 0.9 min | 0.7 min |
 
-signoff runs the corners side by side. The 15 `run.log` files under `build/signoff/preamp/spec/fbcell_loop` were last written within 2.5 s of each other, inside a spec check of 6.1 s. We read only those end stamps, so the time of a single ngspice run was not measured; the design review puts the model loading alone at about 3.5 s a start.
+The fbcell netlist grows from no wiring resistors to 8498 of them, which more than doubles the time of one bench over 15 corners. signoff runs the corners side by side, and we did not time a single ngspice run. The design review puts the model loading alone at about 3.5 s a start.
 
 ## Budget for the channel
 
-The design review (R9) estimated about 70 minutes for the whole channel if the benches ran one after another. From this run we budget the channel's sign-off as follows. The counts are the locked rows and corners; the per-run times are estimates scaled from the run above and will be measured when each bench lands.
+The design review (R9) estimated about 70 minutes for the whole channel if the benches ran one after another. From the RC run above we budget the channel's sign-off as follows. The counts are the locked rows and corners. The per-run times are estimates, scaled from one bench on the RC-extracted gain cell to a channel of about three times its wiring, and will be measured when each bench lands.
 
-| part | runs | time per run | wall time on 8 cores |
-|---|---|---|---|
-| impulse, noise, linearity, zin, op, cdet at 15 corners | 90 | 5 to 20 s | 2 to 4 min |
-| mismatch, 40 samples of op | 40 | 3 s | 0.3 min |
-| drc, lvs and pex of the whole channel | 1 | about 1 min | 1 min |
-| four planted faults, each rebuilding the channel and re-running one check | 4 | 1 to 3 min | 4 to 12 min |
+| part | runs | time per run | wall time on 8 cores | wall time on 2 cores |
+|---|---|---|---|---|
+| impulse, noise, linearity, zin, op, cdet at 15 corners | 90 | 15 to 60 s | 3 to 12 min | 12 to 45 min |
+| mismatch, 40 samples of op | 40 | 10 s | 1 min | 3.5 min |
+| drc, lvs and pex of the whole channel | 1 | about 2 min | 2 min | 2 min |
+| four planted faults, each rebuilding the channel and re-running one check | 4 | 1 to 3 min | 4 to 12 min | 4 to 12 min |
 
-That puts the whole CI at about 10 to 20 minutes, well inside the 60-minute limit.
+That puts the whole CI at about 10 to 30 minutes on this machine. On a 2-core machine the upper end passes 60 minutes, so the benches must stay near the lower figure per run, which each bench's landing has to show.
