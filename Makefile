@@ -5,7 +5,7 @@ STAMP := $(VENV)/.installed
 BUILT := build/.built
 SOURCES := $(shell find carrel designs -name '*.py' -o -name '*.j2' -o -name '*.toml')
 
-.PHONY: all build test unit signoff clean
+.PHONY: all build test unit analysis signoff clean
 
 all: build
 
@@ -19,6 +19,10 @@ build: $(BUILT)
 $(BUILT): $(STAMP) $(SOURCES)
 	$(PY) -m carrel.build --out build
 	touch $@
+
+# Regenerates the gm/ID tables, the stage-1 analysis and doc/analysis.md, printing progress by run count.
+analysis: build
+	$(PY) -m carrel.analysis.report --workers 8
 
 unit: $(STAMP)
 	$(PY) -m pytest -q

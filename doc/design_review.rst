@@ -19,7 +19,7 @@ First review of the plan
      - The plan's chain (Rf1 6 kohm, stage-2 gain 4, poles near 25, 60, 25 to 30 and 100 MHz) peaks at 1.22 to 1.34 mV/fC for -40 fC, under the 1.4 mV/fC floor, because the stage-2 pole was left out of the 2 mV/fC estimate.
      - binding row
      - Stage-2 gain near 6 and the target set on the peak of the full impulse response (2.0 mV/fC).
-     - step-1 analysis (peak gain from all poles); lcapy gain proof and impulse bench (channel netlist step)
+     - carrel.analysis.channel: the charge gain is the peak of the lcapy impulse response with every pole; its stage-1 part, the peak of the cell model's pulse, is held against an ngspice transient (5.0% at tt_27 in the channel analysis). The channel figure waits for the stage-2 and stage-3 cells; then the lcapy gain proof and the impulse bench
    * - R2
      - With Rf3 = Rs3 and the stage-3 offset of the wrong sign, the output sits near 0.06 V at ff_85 and the stage-3 drain goes negative, so stage 3 is in triode.
      - binding rows
@@ -44,7 +44,7 @@ First review of the plan
      - The ENC budget left out stages 2 and 3, which the 1 kHz to 1 GHz integration collects, so the hand formula could miss the bench by up to 30%.
      - binding row margin, stretch row
      - Stages 2 and 3 are in the hand formula; Rf2 at most 6 kohm, Rf3 and Rs3 at most 5 kohm.
-     - ENC proof against the hand formula (channel netlist step)
+     - carrel.analysis.noise: a generic list of noise terms, so stages 2 and 3 enter as terms of their own. On the stage-1 bench the hand ENC (5044 e-) is within 5% of ngspice .noise (4820 e-) at tt_27, every term within 5% (channel analysis, checks of the models); the channel's ENC proof waits for the channel netlist
    * - R7
      - Halving the stage-1 input width barely moves gm in weak inversion, so the rise time moves well under 10% and the planted fault may not break its row.
      - sign-off at release
@@ -134,7 +134,7 @@ The move of the shift to the follower's gate, before the cascode was added, was 
      - The shift sink's current noise reaches the drain multiplied by the shift network: 2140 e- at tt and 2370 e- at sf_85 in quadrature with Cb = 1 pF, and over 7000 e- without it.
      - binding row (ENC)
      - A larger Cb in stage 1 (3 pF takes the sink's share to 150 e-) and an RC filter on the sink gate. The hand noise formula carries the sink's term.
-     - miss:fbcell_shift_noise; noise bench and the ENC proof
+     - miss:fbcell_shift_noise. Model figure: the shift sink holds 2219 to 3804 e- of stage 1's 4014 to 6436 e- at 15 pF, and its vbs reference 1499 to 2585 e- (channel analysis, stage 1 as it stands); then the noise bench and the ENC proof
    * - L5
      - Stage 3 without the bypass peaks by 7.3 to 49 at 124 to 188 MHz with cload 1 pF, and still by 1.3 to 2.2 with a 0.1 pF Miller capacitor.
      - binding rows (rise, gain, linearity)
@@ -164,7 +164,7 @@ The stage-1 cell that fixes S1 (cascode, shift at the follower gate, PTAT shift 
      - The cascode takes away the Miller capacitance that the plan relies on. At Cdet 15 pF the loop peaks 1.20 to 1.40 times its DC value and the output undershoots 10 to 18%, and the gain moves 16 to 25% from 5 to 15 pF.
      - rise and linearity at risk, cdet stretch row
      - A Miller capacitor from the input to the cascode drain, sized with Rf1 and the stage-2 gain on the extracted cell (0.3 pF gave peaking of 1.14 to 1.25).
-     - miss:fbcell_compensation; the channel analysis, impulse and cdet benches
+     - miss:fbcell_compensation. Model figure: with every bias node at AC ground the closed loop rings with Q of 3.5 to 6.7 at 15 pF and the stage-1 peak moves 53 to 56% from 5 to 15 pF; the bench's unbypassed vbc damps it to Q under 1.1 (channel analysis, stage 1 as it stands); then the impulse and cdet benches
    * - C2
      - The 50 uA follower gains only 0.27 to 0.37 into Rf1 || Rs2, so the drain swings 201 to 245 mV at -150 fC and the follower gain moves with the pulse. Linearity reaches 5.7% at tt_27 and 18.9% at sf_85.
      - binding row (linearity)
@@ -184,7 +184,7 @@ The stage-1 cell that fixes S1 (cascode, shift at the follower gate, PTAT shift 
      - The shift sink's noise current flows through 44.3 kohm into the follower gate. Stage 1 alone reaches 3540 e- at tt_27 and 4055 e- at sf_85, 1960 e- of it from the sink.
      - binding row (ENC)
      - A larger bypass (about 1 pF brings tt_27 to 2584 e-) and a filtered vbs in every channel, traded against area.
-     - miss:fbcell_shift_noise; noise bench
+     - miss:fbcell_shift_noise. Model figure: the shift sink's term, 2219 to 3804 e- at 15 pF over the corners, is within 1% of ngspice .noise in output rms at tt_27 (247.7 against 249.4 uV); then the noise bench
    * - C6
      - ngspice gives the res_xhigh_po body no thermal noise: 1.50 nV/rtHz for 4.5 kohm against 8.64 nV/rtHz from 4kTR.
      - sign-off (ENC read low)

@@ -1,0 +1,200 @@
+"""The models against ngspice runs of the same netlist, one figure of each kind."""
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from carrel.analysis import bench, corners, poles, spice
+
+CDET = 15e-12
+CHARGE = -40e-15
+BAND = (1e5, 2e9)               # Hz, the AC run behind the pole fit
+POINTS_PER_DECADE = 40
+FIT_ERROR = 0.01                # largest relative misfit of a rational fit that is trusted
+FIT_ITERATIONS = 30
+HIGHEST_POLE = 5e8              # Hz, poles compared
+
+TOLERANCE = {"loaded_gain": 0.10, "input_impedance": 0.10, "pole_frequency": 0.10, "pole_quality": 0.20,
+             "impulse_peak": 0.10}
+
+
+class CheckError(AssertionError):
+    pass
+
+
+@dataclass
+class Comparison:
+    figure: str
+    corner: str
+    model: float
+    simulation: float
+    tolerance: float
+
+    @property
+    def error(self):
+        return abs(self.model - self.simulation) / abs(self.simulation)
+
+    @property
+    def passed(self):
+        return self.error <= self.tolerance
+
+    def line(self):
+        verdict = "pass" if self.passed else "FAIL"
+        return (f"{verdict} {self.figure} at {self.corner}: model {self.model:.4g}, ngspice {self.simulation:.4g}, "
+                f"{100 * self.error:.1f}% (tolerance {100 * self.tolerance:.0f}%)")
+
+
+def compare(figure, corner, model, simulation, tolerance):
+    for name, value in (("model", model), ("ngspice", simulation)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CheckError(f"{figure} at {corner}: the {name} value {value!r} is no finite number")
+    if simulation == 0:
+        raise CheckError(f"{figure} at {corner}: ngspice gives 0, so no relative error exists")
+    return Comparison(figure, corner, float(model), float(simulation), tolerance)
+
+
+def require(comparisons):
+    failed = [comparison.line() for comparison in comparisons if not comparison.passed]
+    if failed:
+        raise CheckError("\n".join(failed))
+    return comparisons
+
+
+# LOADED GAIN AND INPUT IMPEDANCE
+
+def loaded_gain(corner, folder, tolerance=TOLERANCE["loaded_gain"]):
+    values = bench.model_values(corner, folder)
+    lines = Path(bench.BENCH).read_text().splitlines()
+    text = (lines[0] + "\n" + corners.header(corner) + f".include {Path(bench.NETLIST).resolve()}\n"
+            + "\n".join(lines[1:]) + "\n")
+    simulated = spice.run(text, Path(folder) / "loaded_gain", expect=["a1"])["a1"]
+    return compare("loaded A1", corner.name, poles.loaded_gain(bench.OPTIONS, values), simulated, tolerance)
+
+
+def input_impedance(corner, folder, tolerance=TOLERANCE["input_impedance"]):
+    values = bench.model_values(corner, folder)
+    control = ("ac lin 1 100k 100k\nlet zin = mag(v(in))\n" 'echo "zin = $&zin"\n')
+    simulated = spice.run(bench.deck(corner, "", control), Path(folder) / "input_impedance", expect=["zin"])["zin"]
+    return compare("input impedance", corner.name, poles.input_impedance(bench.OPTIONS, values), simulated, tolerance)
+
+
+# POLES
+
+def fit_poles(frequencies, response, order, iterations=FIT_ITERATIONS):
+    """Sanathanan-Koerner fit of N(s)/D(s), D of the given order with D(0) = 1 and N one order lower.
+    Returns the fit as a Transfer and its largest relative misfit over the data."""
+    frequencies = numpy.asarray(frequencies, dtype=float)
+    response = numpy.asarray(response, dtype=complex)
+    if len(frequencies) != len(response) or len(frequencies) < 3 * order:
+        raise CheckError("too few points for a rational fit of this order")
+    if not (numpy.all(numpy.isfinite(frequencies)) and numpy.all(numpy.isfinite(response))):
+        raise CheckError("the AC data holds a value that is no finite number")
+    reference = 2 * math.pi * numpy.sqrt(frequencies[0] * frequencies[-1])
+    s = 2j * math.pi * frequencies / reference
+    numerator_powers = numpy.vstack([s ** power for power in range(order)]).T
+    denominator_powers = numpy.vstack([s ** power for power in range(1, order + 1)]).T
+    weight = numpy.ones(len(s))
+    for _ in range(iterations):
+        rows = numpy.hstack([numerator_powers, -response[:, None] * denominator_powers]) * weight[:, None]
+        target = response * weight
+        system = numpy.vstack([rows.real, rows.imag])
+        solution = numpy.linalg.lstsq(system, numpy.concatenate([target.real, target.imag]), rcond=None)[0]
+        numerator = solution[:order]
+        denominator = numpy.concatenate([[1.0], solution[order:]])
+        weight = 1 / numpy.abs(numpy.polyval(denominator[::-1], s))
+    fitted = numpy.polyval(numerator[::-1], s) / numpy.polyval(denominator[::-1], s)
+    misfit = float(numpy.max(numpy.abs(fitted - response) / numpy.abs(response)))
+
+    # coefficients in p = s / SCALE, highest power first
+    ratio = poles.SCALE / reference
+    numerator = [value * ratio ** power for power, value in enumerate(numerator)][::-1]
+    denominator = [value * ratio ** power for power, value in enumerate(denominator)][::-1]
+    lead = denominator[0]
+    return poles.Transfer([value / lead for value in numerator], [value / lead for value in denominator]), misfit
+
+
+def settled_fit(frequencies, response, least_order, most_order=12):
+    """The lowest order from least_order up whose fit stays within FIT_ERROR of the data."""
+    best = None
+    for order in range(least_order, most_order + 1):
+        fitted, misfit = fit_poles(frequencies, response, order)
+        if best is None or misfit < best[1]:
+            best = (fitted, misfit, order)
+        if misfit <= FIT_ERROR:
+            return fitted, misfit, order
+    raise CheckError(f"no rational fit up to order {most_order} comes within {100 * FIT_ERROR:g}% "
+                     f"of the AC data (best {100 * best[1]:.2f}% at order {best[2]})")
+
+
+def read_ac(path):
+    """Frequency, real and imaginary part from an ngspice wrdata file of two vectors."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 4:
+            raise CheckError(f"{path}: unparsed line {line!r}")
+        rows.append([float(word) for word in words])
+    if not rows:
+        raise CheckError(f"{path}: no AC data")
+    data = numpy.array(rows)
+    if not numpy.allclose(data[:, 0], data[:, 2]):
+        raise CheckError(f"{path}: the two vectors lie on different frequencies")
+    return data[:, 0], data[:, 1] + 1j * data[:, 3]
+
+
+def match_poles(model, fitted, corner, frequency_tolerance=TOLERANCE["pole_frequency"],
+                quality_tolerance=TOLERANCE["pole_quality"]):
+    """Each model pole against the nearest fitted pole, each fitted pole used once."""
+    comparisons = []
+    candidates = list(fitted)
+    for pole in model:
+        if not candidates:
+            raise CheckError(f"{corner}: the fit has no pole left for the model pole at {abs(pole):.4g} Hz")
+        nearest = min(candidates, key=lambda other: abs(other - pole))
+        candidates.remove(nearest)
+        model_frequency, model_quality = poles.describe(pole)
+        fit_frequency, fit_quality = poles.describe(nearest)
+        label = f"pole near {model_frequency / 1e6:.0f} MHz"
+        comparisons.append(compare(f"{label}, frequency", corner, model_frequency, fit_frequency,
+                                   frequency_tolerance))
+        if model_quality > 0.5 or fit_quality > 0.5:
+            comparisons.append(compare(f"{label}, Q", corner, model_quality, fit_quality, quality_tolerance))
+    return comparisons
+
+
+def closed_loop_poles(corner, folder):
+    """The significant closed-loop poles of the model against those of a rational fit to an AC run."""
+    values = bench.model_values(corner, folder)
+    response = poles.closed_loop(bench.OPTIONS, values, CDET)
+    start, stop = BAND
+    control = (f"ac dec {POINTS_PER_DECADE} {start:g} {stop:g}\n"
+               "let real_part = real(v(out))\nlet imaginary_part = imag(v(out))\n"
+               "wrdata closed_loop.txt real_part imaginary_part\n")
+    run_folder = Path(folder) / "closed_loop"
+    spice.run(bench.deck(corner, f"CDET in 0 {CDET:g}\n", control), run_folder)
+    frequencies, measured = read_ac(run_folder / "closed_loop.txt")
+    in_band = [pole for pole in response.poles() if abs(pole) < 2 * math.pi * stop]
+    fitted, misfit, order = settled_fit(frequencies, measured, max(2, len(in_band) // 2))
+    model = poles.significant_poles(response, HIGHEST_POLE)
+    found = [pole / (2 * math.pi) for pole in fitted.poles()
+             if pole.imag >= 0 and pole.real < 0 and abs(pole) < 2 * math.pi * 2 * HIGHEST_POLE]
+    return match_poles(model, found, corner.name), misfit, order
+
+
+# IMPULSE PEAK
+
+def impulse_peak(corner, folder, tolerance=TOLERANCE["impulse_peak"]):
+    values = bench.model_values(corner, folder)
+    model = poles.impulse(poles.closed_loop(bench.OPTIONS, values, CDET), CHARGE, width=bench.PULSE_WIDTH).peak
+    extra = f"CDET in 0 {CDET:g}\n" + bench.charge_source(CHARGE)
+    control = ("tran 20p 150n 0 20p\n"
+               "let baseline = v(out)[0]\n"
+               "let excursion = v(out) - baseline\n"
+               "let highest = maximum(excursion)\nlet lowest = minimum(excursion)\n"
+               "if abs(highest) > abs(lowest)\nlet peak = highest\nelse\nlet peak = lowest\nend\n"
+               'echo "peak = $&peak"\n')
+    simulated = spice.run(bench.deck(corner, extra, control), Path(folder) / "impulse", expect=["peak"])["peak"]
+    return compare("stage-1 impulse peak", corner.name, model, simulated, tolerance)

@@ -1,0 +1,181 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from carrel.analysis import corners, spice
+from carrel.devices.mos import FLAVOURS
+
+MOS_MODELS = {flavour.model for flavour in FLAVOURS.values()}
+RESISTOR = re.compile(r"^sky130_fd_pr__res_xhigh_po_\dp\d\d$")
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+MOS_VALUES = ("id", "gm", "gds", "gmbs", "vgs", "vds", "vbs", "vdsat", "vth",
+              "cgg", "cgs", "cgd", "cgb", "cdg", "cdd", "cds", "cdb", "csg", "csd", "css", "csb",
+              "capbd", "capbs", "cgso", "cgdo", "cgbo")
+DRIVE = 1e-3            # volts across a resistor copy; small, because the body's value moves with voltage
+PROBE_FREQUENCY = 1e6
+
+
+class OperatingPointError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    nodes: tuple
+    model: str
+    parameters: dict
+
+    @property
+    def kind(self):
+        if self.model in MOS_MODELS:
+            return "mos"
+        if RESISTOR.match(self.model):
+            return "resistor"
+        if self.model == CAPACITOR:
+            return "capacitor"
+        return "other"
+
+
+@dataclass
+class OperatingPoint:
+    corner: str
+    mos: dict = field(default_factory=dict)             # path -> {value name: number}
+    resistors: dict = field(default_factory=dict)       # path -> ohms
+    capacitors: dict = field(default_factory=dict)      # path -> farads
+    nodes: dict = field(default_factory=dict)           # node -> volts
+
+
+def instances(text, cell=None):
+    """X lines of one subcircuit (or of the top level when cell is None), continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    inside = cell is None
+    found = []
+    for line in joined.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = cell is not None and words[1] == cell
+            continue
+        if head == ".ends":
+            inside = cell is None
+            continue
+        if head == ".control":
+            break
+        if not inside or not head.startswith("x"):
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        parameters = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                parameters[key.lower()] = value
+        found.append(Instance(words[0].lower(), tuple(node.lower() for node in positional[:-1]),
+                              positional[-1], parameters))
+    if cell is not None and not found:
+        raise OperatingPointError(f"no instance of subcircuit {cell!r} found")
+    return found
+
+
+def _probe(path, instance):
+    return f"@m.{path}.m{instance.model}"
+
+
+def _label(path, value):
+    return f"{path.replace('.', '_')}__{value}"
+
+
+def control(devices, passives, nodes):
+    """The .control block that prints every value the models need."""
+    lines = [".control", "op"]
+    for path, instance in devices:
+        for value in MOS_VALUES:
+            lines += [f"let value = {_probe(path, instance)}[{value}]", f'echo "{_label(path, value)} = $&value"']
+    for node in nodes:
+        lines += [f"let value = v({node})", f'echo "node_{node.replace(".", "_")} = $&value"']
+    for index, (_, instance) in enumerate(passives):
+        if instance.kind == "resistor":
+            lines += [f"let value = {DRIVE} / -i(vpassive{index})", f'echo "passive_{index} = $&value"']
+    lines += [f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}"]
+    for index, (_, instance) in enumerate(passives):
+        if instance.kind == "capacitor":
+            lines += [f"let value = imag(-i(vpassive{index})) / (2 * pi * {PROBE_FREQUENCY:g})",
+                      f'echo "passive_{index} = $&value"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def passive_copies(passives):
+    """One copy of each resistor and capacitor, alone on its own nodes, driven so that its value reads off."""
+    lines = ["* PASSIVE COPIES"]
+    for index, (_, instance) in enumerate(passives):
+        settings = " ".join(f"{key}={value}" for key, value in instance.parameters.items())
+        if instance.kind == "resistor":
+            lines += [f"XPASSIVE{index} passive_{index} 0 0 {instance.model} {settings}",
+                      f"VPASSIVE{index} passive_{index} 0 dc {DRIVE}"]
+        else:
+            lines += [f"XPASSIVE{index} passive_{index} 0 {instance.model} {settings}",
+                      f"VPASSIVE{index} passive_{index} 0 dc 0 ac 1"]
+    return "\n".join(lines) + "\n"
+
+
+def bench_circuit(bench_text):
+    """A bench deck without its title, control block and .end."""
+    lines = bench_text.splitlines()
+    if not lines:
+        raise OperatingPointError("empty bench deck")
+    body = []
+    for line in lines[1:]:
+        if line.strip().lower().startswith((".control", ".end")):
+            break
+        body.append(line)
+    return lines[0], "\n".join(body) + "\n"
+
+
+def deck(bench_text, netlist_path, cell, corner, dut="xdut", probe_nodes=()):
+    """The bench's circuit at one corner, with a control block that reads its operating point."""
+    title, circuit = bench_circuit(bench_text)
+    netlist_text = Path(netlist_path).read_text()
+    inside = instances(netlist_text, cell)
+    top = instances(circuit)
+    devices = [(f"{dut}.{instance.name}", instance) for instance in inside if instance.kind == "mos"]
+    devices += [(instance.name, instance) for instance in top if instance.kind == "mos"]
+    passives = [(f"{dut}.{instance.name}", instance) for instance in inside if instance.kind in ("resistor", "capacitor")]
+    passives += [(instance.name, instance) for instance in top if instance.kind in ("resistor", "capacitor")]
+    nodes = [f"{dut}.{node}" if "." not in node and node not in ("in", "out") else node for node in probe_nodes]
+    text = (title + "\n" + corners.header(corner) + f".include {Path(netlist_path).resolve()}\n" + circuit
+            + passive_copies(passives) + control(devices, passives, nodes))
+    return text, devices, passives, nodes
+
+
+def read(figures, corner, devices, passives, nodes):
+    point = OperatingPoint(corner.name)
+    for path, _ in devices:
+        values = {}
+        for value in MOS_VALUES:
+            label = _label(path, value)
+            if label not in figures:
+                raise OperatingPointError(f"{corner.name}: no {value} for {path}")
+            values[value] = figures[label]
+        point.mos[path] = values
+    for index, (path, instance) in enumerate(passives):
+        label = f"passive_{index}"
+        if label not in figures:
+            raise OperatingPointError(f"{corner.name}: no value for {path}")
+        value = figures[label]
+        if value <= 0:
+            raise OperatingPointError(f"{corner.name}: {path} reads {value:g}, not a positive value")
+        target = point.resistors if instance.kind == "resistor" else point.capacitors
+        target[path] = value
+    for node in nodes:
+        point.nodes[node] = figures[f"node_{node.replace('.', '_')}"]
+    return point
+
+
+def operating_point(bench_path, netlist_path, cell, corner, folder, dut="xdut", probe_nodes=()):
+    text, devices, passives, nodes = deck(Path(bench_path).read_text(), netlist_path, cell, corner, dut,
+                                          probe_nodes)
+    figures = spice.run(text, folder)
+    return read(figures, corner, devices, passives, nodes)
