@@ -183,7 +183,8 @@ def main(argv=None):
         "change_low": min(changes), "change_high": max(changes),
         "flicker_e": math.sqrt(flicker.power) / measurement.hand_gain,
         "gamma_table": noise.gamma_table(measurement.gammas),
-        "run": f"make analysis on {revision()}, {arguments.workers} workers, {minutes:.1f} min",
+        "run": (f"`python -m carrel.analysis.report` on {revision()}, {arguments.workers} workers, {minutes:.1f} min"
+                + (", with the committed gm/ID tables" if arguments.skip_tables else "")),
         "results": results, "detectors": DETECTORS, "groups": list(ENC_GROUPS), "checks": rows, "fits": fit,
         "measurement": measurement, "noise_table": noise_table, "tables": table_summary(),
         "tolerance": checks.TOLERANCE, "noise_tolerance": noise.TOLERANCE})
