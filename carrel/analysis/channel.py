@@ -7,7 +7,6 @@ import sympy
 from carrel.analysis import poles
 
 CHARGE = -40e-15                # C, the specification's test impulse
-ELECTRON = 1.602176634e-19
 
 
 class ChannelError(ValueError):
@@ -80,18 +79,9 @@ def transfer(stages, cdet, cload):
     return poles.Transfer(*scaled)
 
 
-def pulse(stages, cdet=15e-12, cload=1e-12, charge=CHARGE):
-    return poles.impulse(transfer(stages, cdet, cload), charge)
-
-
 def figures(response, charge=CHARGE):
     """Charge gain in mV/fC (signed, from the peak), rise and fall in ns."""
     shape = poles.impulse(response, charge)
     return {"gain_mv_fc": shape.peak / abs(charge) * 1e-12,
             "rise_ns": shape.rise() * 1e9,
             "fall_ns": shape.fall() * 1e9}
-
-
-def enc_scale(response, charge=CHARGE):
-    """Output volts per electron at the peak, the divisor of ENC."""
-    return abs(poles.impulse(response, charge).peak) / (abs(charge) / ELECTRON)

@@ -554,7 +554,7 @@ class Measurement:
         return per_electron(self.spice_peak)
 
     def report(self):
-        text = (f"{self.corner}: peak for {CHARGE * 1e15:g} fC {self.hand_peak * 1e3:.2f} mV by hand, "
+        text = (f"{self.corner}: peak for {CHARGE * 1e15:g} fC {self.hand_peak * 1e3:.2f} mV in the model, "
                 f"{self.spice_peak * 1e3:.2f} mV in ngspice\n\n" + table(self.hand, self.hand_gain))
         if self.gammas:
             text += "\n\n" + gamma_table(self.gammas)

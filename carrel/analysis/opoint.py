@@ -43,7 +43,6 @@ class OperatingPoint:
     mos: dict = field(default_factory=dict)             # path -> {value name: number}
     resistors: dict = field(default_factory=dict)       # path -> ohms
     capacitors: dict = field(default_factory=dict)      # path -> farads
-    nodes: dict = field(default_factory=dict)           # node -> volts
 
 
 def instances(text, cell=None):
@@ -87,14 +86,12 @@ def _label(path, value):
     return f"{path.replace('.', '_')}__{value}"
 
 
-def control(devices, passives, nodes):
+def control(devices, passives):
     """The .control block that prints every value the models need."""
     lines = [".control", "op"]
     for path, instance in devices:
         for value in MOS_VALUES:
             lines += [f"let value = {_probe(path, instance)}[{value}]", f'echo "{_label(path, value)} = $&value"']
-    for node in nodes:
-        lines += [f"let value = v({node})", f'echo "node_{node.replace(".", "_")} = $&value"']
     for index, (_, instance) in enumerate(passives):
         if instance.kind == "resistor":
             lines += [f"let value = {DRIVE} / -i(vpassive{index})", f'echo "passive_{index} = $&value"']
@@ -134,7 +131,7 @@ def bench_circuit(bench_text):
     return lines[0], "\n".join(body) + "\n"
 
 
-def deck(bench_text, netlist_path, cell, corner, dut="xdut", probe_nodes=()):
+def deck(bench_text, netlist_path, cell, corner, dut="xdut"):
     """The bench's circuit at one corner, with a control block that reads its operating point."""
     title, circuit = bench_circuit(bench_text)
     netlist_text = Path(netlist_path).read_text()
@@ -144,13 +141,12 @@ def deck(bench_text, netlist_path, cell, corner, dut="xdut", probe_nodes=()):
     devices += [(instance.name, instance) for instance in top if instance.kind == "mos"]
     passives = [(f"{dut}.{instance.name}", instance) for instance in inside if instance.kind in ("resistor", "capacitor")]
     passives += [(instance.name, instance) for instance in top if instance.kind in ("resistor", "capacitor")]
-    nodes = [f"{dut}.{node}" if "." not in node and node not in ("in", "out") else node for node in probe_nodes]
     text = (title + "\n" + corners.header(corner) + f".include {Path(netlist_path).resolve()}\n" + circuit
-            + passive_copies(passives) + control(devices, passives, nodes))
-    return text, devices, passives, nodes
+            + passive_copies(passives) + control(devices, passives))
+    return text, devices, passives
 
 
-def read(figures, corner, devices, passives, nodes):
+def read(figures, corner, devices, passives):
     point = OperatingPoint(corner.name)
     for path, _ in devices:
         values = {}
@@ -169,13 +165,9 @@ def read(figures, corner, devices, passives, nodes):
             raise OperatingPointError(f"{corner.name}: {path} reads {value:g}, not a positive value")
         target = point.resistors if instance.kind == "resistor" else point.capacitors
         target[path] = value
-    for node in nodes:
-        point.nodes[node] = figures[f"node_{node.replace('.', '_')}"]
     return point
 
 
-def operating_point(bench_path, netlist_path, cell, corner, folder, dut="xdut", probe_nodes=()):
-    text, devices, passives, nodes = deck(Path(bench_path).read_text(), netlist_path, cell, corner, dut,
-                                          probe_nodes)
-    figures = spice.run(text, folder)
-    return read(figures, corner, devices, passives, nodes)
+def operating_point(bench_path, netlist_path, cell, corner, folder, dut="xdut"):
+    text, devices, passives = deck(Path(bench_path).read_text(), netlist_path, cell, corner, dut)
+    return read(spice.run(text, folder), corner, devices, passives)

@@ -1,6 +1,6 @@
 """Small-signal model of the feedback gain cell, and the figures it gives."""
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import mpmath
 import numpy
@@ -431,13 +431,6 @@ def significant_poles(response, highest=5e8, weight=0.1, doublet=0.25):
     return sorted(found, key=abs)
 
 
-def band_poles(response, highest=2e9):
-    """Poles under a frequency, in Hz as complex numbers (negative real part), slowest first."""
-    found = [pole / (2 * math.pi) for pole in response.poles()
-             if abs(pole) / (2 * math.pi) < highest and pole.imag >= 0]
-    return sorted(found, key=abs)
-
-
 def describe(pole):
     """Frequency in Hz and Q of a pole (Q of 0.5 or less means a real pole)."""
     frequency = abs(pole)
@@ -529,7 +522,3 @@ def impulse(response, charge, window=500e-9, points=50001, width=0.0):
     if spread > CANCELLATION:
         raise ModelError(f"poles too close: the residues cancel by a factor of {spread:.3g}")
     return Pulse(time, charge * voltage)
-
-
-def with_values(values, **changes):
-    return replace(values, **changes)
