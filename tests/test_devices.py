@@ -111,3 +111,9 @@ def test_instance_line_takes_total_width_and_fingers():
     line = mos.check("nfet_01v8_lvt", 1200.0, 0.35, nf=120).spice("MIN", "d", "g", "s", "b")
     assert line == "XMIN d g s b sky130_fd_pr__nfet_01v8_lvt W=1200 L=0.35 nf=120"
     assert "mult" not in line and " m=" not in line
+
+
+@pytest.mark.xfail(strict=True, raises=DeviceError, reason="miss:native_length_range")
+def test_native_takes_every_length_the_kit_models():
+    # the kit bins nfet_03v3_nvt from L = 0.5 to 0.908 um (lmin and lmax of ntvnative_model)
+    assert mos.check("nfet_03v3_nvt", 10.0, 0.9).l == 0.9
