@@ -34,7 +34,7 @@ These figures come from one run of `.ci/run` on a clean clone of commit dccdcfd,
 | preamp: whole run | 15 s | 7 s |
 | whole CI | 0.9 min | 0.7 min |
 
-The fbcell netlist grows from no wiring resistors to 8498 of them, which more than doubles the time of one bench over 15 corners. signoff runs the corners side by side, and we did not time a single ngspice run inside it. Outside it, one operating point of the fbcell_loop bench on the schematic took 0.3 s with the model files included one by one, as signoff's headers and carrel.analysis do, and a one-device deck that loads the library with `.lib sky130.lib.spice tt` took 3.5 s. The design review's 3.5 s a start is therefore the cost of the `.lib` form.
+The fbcell netlist grows from no wiring resistors to 8498 of them, which more than doubles the time of one bench over 15 corners. signoff runs the corners side by side, and we did not time a single ngspice run inside it. Outside it, one operating point of a one-device deck took 0.17 s with the model files included one by one, as signoff's headers and carrel.analysis do, and 6.0 s with the library loaded by `.lib sky130.lib.spice tt` (both timed with `/usr/bin/time` on this machine, 2026-12-23). The model loading that the design review puts at about 3.5 s a start is the cost of the `.lib` form.
 
 ## Budget for the channel
 
