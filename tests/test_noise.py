@@ -145,7 +145,7 @@ def test_unequal_groups_fail():
 
 @pytest.mark.parametrize("high, low, expected", [(0.02, -0.005, 0.02), (0.005, -0.02, -0.02)])
 def test_peak_takes_the_larger_excursion(high, low, expected):
-    assert noise.larger(high, low) == expected
+    assert bench.peak({"spice_high": high, "spice_low": low}, "spice") == expected
 
 
 # NGSPICE SUMMARY

@@ -2,7 +2,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from carrel.analysis import corners, opoint, poles
+from carrel.analysis import channel, corners, opoint, poles
 
 BENCH = corners.ROOT / "benches/fbcell_loop.sp"
 NETLIST = corners.ROOT / "build/netlist/fbcell.spice"
@@ -10,6 +10,8 @@ CELL = "fbcell"
 DUT = "xdut"
 OPTIONS = poles.Options()
 LOAD = "xrs2"                   # stage-2 input resistor, into a node held at AC ground
+DETECTOR = 15e-12
+CHARGE = channel.CHARGE
 PULSE_WIDTH = 50e-12            # s, the transients' stand-in for an impulse
 PULSE_EDGE = 1e-12
 
@@ -68,11 +70,35 @@ def model_values(corner, folder):
     return values(operating_point(corner, folder))
 
 
+def as_written(corner):
+    """The bench with its own control block at a corner."""
+    lines = Path(BENCH).read_text().splitlines()
+    return (lines[0] + "\n" + corners.header(corner) + f".include {Path(NETLIST).resolve()}\n"
+            + "\n".join(lines[1:]) + "\n")
+
+
 def deck(corner, extra, control):
     """The bench's circuit at a corner with extra lines and its own control block."""
     title, circuit = opoint.bench_circuit(Path(BENCH).read_text())
     return (title + "\n" + corners.header(corner) + f".include {Path(NETLIST).resolve()}\n" + circuit + extra
             + ".control\n" + control + ".endc\n.end\n")
+
+
+def peak_control(name):
+    """Control lines that print the largest rise and fall of v(out) from its start as NAME_high and NAME_low."""
+    return ("let swing = v(out) - v(out)[0]\n"
+            f'let value = vecmax(swing)\necho "{name}_high = $&value"\n'
+            f'let value = vecmin(swing)\necho "{name}_low = $&value"\n')
+
+
+def peak(found, name):
+    """The excursion of the larger magnitude, with its sign, from what peak_control printed."""
+    high, low = found[f"{name}_high"], found[f"{name}_low"]
+    return high if abs(high) >= abs(low) else low
+
+
+def detector(cdet=DETECTOR):
+    return f"CDET in 0 {cdet:g}\n"
 
 
 def charge_source(charge, delay=1e-9):

@@ -5,10 +5,8 @@ from pathlib import Path
 
 import numpy
 
-from carrel.analysis import bench, corners, poles, spice
+from carrel.analysis import bench, poles, spice
 
-CDET = 15e-12
-CHARGE = -40e-15
 BAND = (1e5, 2e9)               # Hz, the AC run behind the pole fit
 POINTS_PER_DECADE = 40
 FIT_ERROR = 0.01                # largest relative misfit of a rational fit that is trusted
@@ -63,17 +61,14 @@ def require(comparisons):
 
 # LOADED GAIN AND INPUT IMPEDANCE
 
-def loaded_gain(corner, folder, tolerance=TOLERANCE["loaded_gain"]):
-    values = bench.model_values(corner, folder)
-    lines = Path(bench.BENCH).read_text().splitlines()
-    text = (lines[0] + "\n" + corners.header(corner) + f".include {Path(bench.NETLIST).resolve()}\n"
-            + "\n".join(lines[1:]) + "\n")
-    simulated = spice.run(text, Path(folder) / "loaded_gain", expect=["a1"])["a1"]
+def loaded_gain(corner, folder, tolerance=TOLERANCE["loaded_gain"], values=None):
+    values = bench.model_values(corner, folder) if values is None else values
+    simulated = spice.run(bench.as_written(corner), Path(folder) / "loaded_gain", expect=["a1"])["a1"]
     return compare("loaded A1", corner.name, poles.loaded_gain(bench.OPTIONS, values), simulated, tolerance)
 
 
-def input_impedance(corner, folder, tolerance=TOLERANCE["input_impedance"]):
-    values = bench.model_values(corner, folder)
+def input_impedance(corner, folder, tolerance=TOLERANCE["input_impedance"], values=None):
+    values = bench.model_values(corner, folder) if values is None else values
     control = ("ac lin 1 100k 100k\nlet zin = mag(v(in))\n" 'echo "zin = $&zin"\n')
     simulated = spice.run(bench.deck(corner, "", control), Path(folder) / "input_impedance", expect=["zin"])["zin"]
     return compare("input impedance", corner.name, poles.input_impedance(bench.OPTIONS, values), simulated, tolerance)
@@ -165,16 +160,16 @@ def match_poles(model, fitted, corner, frequency_tolerance=TOLERANCE["pole_frequ
     return comparisons
 
 
-def closed_loop_poles(corner, folder):
+def closed_loop_poles(corner, folder, values=None):
     """The significant closed-loop poles of the model against those of a rational fit to an AC run."""
-    values = bench.model_values(corner, folder)
-    response = poles.closed_loop(bench.OPTIONS, values, CDET)
+    values = bench.model_values(corner, folder) if values is None else values
+    response = poles.closed_loop(bench.OPTIONS, values, bench.DETECTOR)
     start, stop = BAND
     control = (f"ac dec {POINTS_PER_DECADE} {start:g} {stop:g}\n"
                "let real_part = real(v(out))\nlet imaginary_part = imag(v(out))\n"
                "wrdata closed_loop.txt real_part imaginary_part\n")
     run_folder = Path(folder) / "closed_loop"
-    spice.run(bench.deck(corner, f"CDET in 0 {CDET:g}\n", control), run_folder)
+    spice.run(bench.deck(corner, bench.detector(), control), run_folder)
     frequencies, measured = read_ac(run_folder / "closed_loop.txt")
     in_band = [pole for pole in response.poles() if abs(pole) < 2 * math.pi * stop]
     fitted, misfit, order = settled_fit(frequencies, measured, max(2, len(in_band) // 2))
@@ -186,15 +181,12 @@ def closed_loop_poles(corner, folder):
 
 # IMPULSE PEAK
 
-def impulse_peak(corner, folder, tolerance=TOLERANCE["impulse_peak"]):
-    values = bench.model_values(corner, folder)
-    model = poles.impulse(poles.closed_loop(bench.OPTIONS, values, CDET), CHARGE, width=bench.PULSE_WIDTH).peak
-    extra = f"CDET in 0 {CDET:g}\n" + bench.charge_source(CHARGE)
-    control = ("tran 20p 150n 0 20p\n"
-               "let baseline = v(out)[0]\n"
-               "let excursion = v(out) - baseline\n"
-               "let highest = maximum(excursion)\nlet lowest = minimum(excursion)\n"
-               "if abs(highest) > abs(lowest)\nlet peak = highest\nelse\nlet peak = lowest\nend\n"
-               'echo "peak = $&peak"\n')
-    simulated = spice.run(bench.deck(corner, extra, control), Path(folder) / "impulse", expect=["peak"])["peak"]
+def impulse_peak(corner, folder, tolerance=TOLERANCE["impulse_peak"], values=None):
+    values = bench.model_values(corner, folder) if values is None else values
+    response = poles.closed_loop(bench.OPTIONS, values, bench.DETECTOR)
+    model = poles.impulse(response, bench.CHARGE, width=bench.PULSE_WIDTH).peak
+    extra = bench.detector() + bench.charge_source(bench.CHARGE)
+    control = "tran 20p 150n 0 20p\n" + bench.peak_control("peak")
+    found = spice.run(bench.deck(corner, extra, control), Path(folder) / "impulse", expect=["peak_high", "peak_low"])
+    simulated = bench.peak(found, "peak")
     return compare("stage-1 impulse peak", corner.name, model, simulated, tolerance)

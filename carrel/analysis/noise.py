@@ -20,7 +20,7 @@ HAND_POINTS = 200                       # per decade, trapezoid over f
 SPICE_POINTS = 50                       # per decade of the ngspice .noise
 TOLERANCE = 0.25                        # on rms, per judged group and on ENC
 SHARE_FLOOR = 0.05                      # of total output power; smaller groups are listed only
-CHARGE = -40e-15
+CHARGE = bench.CHARGE
 TRANSIENT = (20e-12, 150e-9)            # step, stop
 FLICKER_AT = (1e3, 1e6)                 # Hz, the two points of the flicker law
 
@@ -385,14 +385,11 @@ def stand_in_text(stand_ins):
 
 def spice_deck(corner, stand_ins, cdet, charge=CHARGE, points=SPICE_POINTS):
     step, stop = TRANSIENT
-    extra = ("\n* DETECTOR AND CHARGE\n" + f"CDET in 0 {cdet:g}\n" + bench.charge_source(charge)
+    extra = ("\n* DETECTOR AND CHARGE\n" + bench.detector(cdet) + bench.charge_source(charge)
              + "\n* XHIGH_PO BODY NOISE\n" + stand_in_text(stand_ins))
     control = (f"noise v(out) IIN dec {points} {LOWEST:g} {HIGHEST:g} 1\n"
                "setplot noise2\nprint all\n"
-               f"tran {step:g} {stop:g} 0 {step:g}\n"
-               "let swing = v(out) - v(out)[0]\n"
-               "let value = vecmax(swing)\necho \"spice_high = $&value\"\n"
-               "let value = vecmin(swing)\necho \"spice_low = $&value\"\n")
+               f"tran {step:g} {stop:g} 0 {step:g}\n" + bench.peak_control("spice"))
     return bench.deck(corner, extra, control)
 
 
@@ -569,11 +566,6 @@ class Measurement:
             raise NoiseCheckError(str(error).splitlines()[0], self.report() + "\n\n" + error.table) from None
 
 
-def larger(high, low):
-    """The excursion of the larger magnitude, with its sign."""
-    return high if abs(high) >= abs(low) else low
-
-
 def measure(corner_name, folder, cdet=15e-12):
     """Stage 1 in its bench: the hand terms and ngspice .noise with the xhigh_po body stand-ins."""
     corner = corners.corner(corner_name)
@@ -591,7 +583,7 @@ def measure(corner_name, folder, cdet=15e-12):
     _, leaves = read_summary((folder / "noise/run.out").read_text())
     _, devices = group_shares(hand)
     aliases = {stand_in.element: stand_in.path for stand_in in stand_ins}
-    return Measurement(corner.name, hand, peak, larger(found["spice_high"], found["spice_low"]),
+    return Measurement(corner.name, hand, peak, bench.peak(found, "spice"),
                        spice_powers(leaves, devices, aliases), gammas(point, corner, device_noise))
 
 

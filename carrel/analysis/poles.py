@@ -328,31 +328,15 @@ def transfer(elements, numbers, drive, sense, grounded=(), driven_voltage=False)
 
 
 class Network:
-    """The model at its numbers as Y = G + sC, solved numerically over arrays of frequencies: a second
-    path to the same answers as transfer(), and fast enough for noise integrals."""
+    """The model at its numbers as Y = G + sC, from the same stamps as transfer(), solved numerically
+    over arrays of frequencies, which is fast enough for noise integrals."""
 
     def __init__(self, elements, numbers, grounded=()):
         self.nodes = [name for name in nodes_of(elements) if name not in grounded]
-        index = {name: position for position, name in enumerate(self.nodes)}
-        size = len(self.nodes)
-        self.conductance = numpy.zeros((size, size))
-        self.capacitance = numpy.zeros((size, size))
-        exact = _numeric(numbers)
-        for element in elements:
-            value = float(exact[element.value])
-            if element.kind == "T":
-                control_plus, control_minus = element.control
-                entries = [(element.a, control_plus, value), (element.a, control_minus, -value),
-                           (element.b, control_plus, -value), (element.b, control_minus, value)]
-            elif element.kind in ("G", "C"):
-                entries = [(element.a, element.a, value), (element.b, element.b, value),
-                           (element.a, element.b, -value), (element.b, element.a, -value)]
-            else:
-                raise ModelError(f"unknown element kind {element.kind!r}")
-            target = self.capacitance if element.kind == "C" else self.conductance
-            for row, column, entry in entries:
-                if row in index and column in index:
-                    target[index[row], index[column]] += entry
+        s = sympy.Symbol("s")
+        matrix = admittance(elements, _numeric(numbers), self.nodes, s)
+        self.conductance = numpy.array(matrix.subs(s, 0), dtype=float).reshape(len(self.nodes), len(self.nodes))
+        self.capacitance = numpy.array(matrix.diff(s), dtype=float).reshape(len(self.nodes), len(self.nodes))
         self._solved = (None, None)
 
     def index(self, node):

@@ -13,7 +13,7 @@ from carrel.analysis import bench, checks, corners, gmid, noise, opoint, poles, 
 ROOT = corners.ROOT
 NOTE = ROOT / "doc/analysis.md"
 TEMPLATE = "analysis.md.j2"
-CHARGE = -40e-15
+CHARGE = bench.CHARGE
 DETECTORS = (5e-12, 15e-12)
 ENC_GROUPS = {"input device": ("input", "input flicker"), "shift sink": ("shift_sink",),
               "vbs reference": ("xmsb via vbs", "xrrefs via vbs"), "load": ("load",),
@@ -102,12 +102,13 @@ def model_checks(folder, progress=print):
     for name in ("tt_27", "sf_85"):
         corner = corners.corner(name)
         progress(f"checks: models at {name}")
-        rows.append(checks.loaded_gain(corner, Path(folder) / name))
-        rows.append(checks.input_impedance(corner, Path(folder) / name))
-        comparisons, misfit, order = checks.closed_loop_poles(corner, Path(folder) / name)
+        values = bench.model_values(corner, Path(folder) / name)
+        rows.append(checks.loaded_gain(corner, Path(folder) / name, values=values))
+        rows.append(checks.input_impedance(corner, Path(folder) / name, values=values))
+        comparisons, misfit, order = checks.closed_loop_poles(corner, Path(folder) / name, values=values)
         rows += comparisons
         fits[name] = (misfit, order)
-        rows.append(checks.impulse_peak(corner, Path(folder) / name))
+        rows.append(checks.impulse_peak(corner, Path(folder) / name, values=values))
     progress("checks: noise at tt_27")
     measurement = noise.measure("tt_27", Path(folder) / "noise")
     noise_table = measurement.judge()
