@@ -2,7 +2,7 @@ import argparse
 from pathlib import Path
 
 from carrel.devices.cells import device_cells
-from carrel.netlist import cell_devices, load_sizing, render
+from carrel.netlist import cell_devices, channel_netlists, load_sizing, render_cell
 
 SIZING = "designs/preamp/sizing.toml"
 
@@ -11,9 +11,10 @@ def design_cells(sizing_path=SIZING):
     from designs.preamp import layout
 
     sizing = load_sizing(sizing_path)
-    devices = cell_devices(sizing, "fbcell")
-    schematic = render("fbcell.spice.j2", "fbcell", devices, sizing_path)
-    return {"fbcell": (layout.fbcell(devices, sizing["fbcell"]["rows"]), schematic)}
+    devices = cell_devices(sizing, "fbcell", sizing_path)
+    cells = {name: (None, text) for name, text in channel_netlists(sizing, sizing_path).items()}
+    cells["fbcell"] = (layout.fbcell(devices, sizing["fbcell"]["rows"]), render_cell("fbcell", devices, sizing_path))
+    return cells
 
 
 def build(root, only=None, sizing_path=SIZING):
@@ -25,7 +26,8 @@ def build(root, only=None, sizing_path=SIZING):
     for name, (canvas, schematic) in cells.items():
         if only and name not in only:
             continue
-        canvas.write(gds / f"{name}.gds")
+        if canvas is not None:
+            canvas.write(gds / f"{name}.gds")
         (netlist / f"{name}.spice").write_text(schematic)
     return sorted(cells)
 

@@ -24,7 +24,7 @@ First review of the plan
      - With Rf3 = Rs3 and the stage-3 offset of the wrong sign, the output sits near 0.06 V at ff_85 and the stage-3 drain goes negative, so stage 3 is in triode.
      - binding rows
      - Both offset currents are drawn out of a stage input, from one mirror scaled by the resistor ratio.
-     - step-1 DC table at every corner; op bench (channel netlist step)
+     - DC table of the channel at every corner (channel analysis, Channel operating point): the offsets come from one mirror on vbo in the ratio Rf2 / Rs3, and the output stands -7 to +35 mV from the stage-3 input; then the op bench
    * - R3
      - The kit's input levels are 0.38 to 0.56 V and the native follower's Vgs reaches -0.25 V at 85 C, so without a shift the stage-1 drain sits at 0.14 to 0.30 V and A1 falls to about 16.
      - binding row at risk, two stretch rows
@@ -129,7 +129,7 @@ The move of the shift to the follower's gate, before the cascode was added, was 
      - The 0.15 V shift that stage 1 needs breaks linearity when cold in stages 2 and 3: 12.6% at fs_m40 in stage 2 and 5.4% in stage 3.
      - binding row (linearity)
      - The shift is set per stage from the DC table (none in stage 2, about 0.075 V in stage 3), and stages 2 and 3 keep Vds of at least Vdsat + 0.1 V rather than 0.3 V.
-     - build:netlist:fbcell; linearity bench at fs_m40, ss_m40, sf_85 and ff_hh_85_1v14
+     - The channel netlist sets the shift per stage (none in stage 2, 39 to 65 mV in stage 3, DC table of the channel). The linearity bench at fs_m40, ss_m40, sf_85 and ff_hh_85_1v14 is still to run
    * - L4
      - The shift sink's current noise reaches the drain multiplied by the shift network: 2140 e- at tt and 2370 e- at sf_85 in quadrature with Cb = 1 pF, and over 7000 e- without it.
      - binding row (ENC)
@@ -174,12 +174,12 @@ The stage-1 cell that fixes S1 (cascode, shift at the follower gate, PTAT shift 
      - As stage 2 the same cell does not bias. The drain sits at 1.09 to 1.19 V, leaving the load 7 to 110 mV, at most corners.
      - binding rows
      - Stage 2 gets its own level plan with a tracking bias and a stronger follower, or no cascode. The generic cell takes the cascode as an option.
-     - build:netlist:fbcell; op bench printing every load Vsd and cascode Vds
+     - Stage 2 has no cascode and no shift. In the DC table of the channel its load keeps 241 to 467 mV and its input device 733 mV or more at every corner; then the op bench
    * - C4
      - As stage 3 the cell cannot swing +300 mV (239 mV at fs_m40).
      - binding rows
      - As C3.
-     - build:netlist:fbcell; stage-3 DC transfer
+     - Stage 3 has no cascode and a 39 to 65 mV shift. Its quiescent load Vsd is 502 mV or more in the DC table of the channel, which a +300 mV output swing (larger at the drain, since the follower gains less than 1) takes to about 0.2 V or less at fs_m40. The stage-3 DC transfer is still to run
    * - C5
      - The shift sink's noise current flows through 44.3 kohm into the follower gate. Stage 1 alone reaches 3540 e- at tt_27 and 4055 e- at sf_85, 1960 e- of it from the sink.
      - binding row (ENC)
@@ -204,7 +204,7 @@ The stage-1 cell that fixes S1 (cascode, shift at the follower gate, PTAT shift 
      - The PTAT shift generator has a zero-current state and no start-up. With no shift current A1 at sf_85 falls from 58 to 9.2 while the channel still gives an output.
      - binding rows at hot corners
      - The bias cell's PTAT core gets a start-up.
-     - build:netlist:channel; supply-ramp transient at every corner without a nodeset
+     - The bias cell's core has a start-up. From a supply ramp with no nodeset the channel reaches its operating point at every corner (DC table of the channel). Without the start-up switch the core stays off at 11 of the 15 corners, and tests/test_dc.py keeps the tt_27 case
    * - C10
      - With the cascode, halving the input width makes the rise faster (6.69 to 6.15 ns at tt_27, 7.42 to 6.81 ns at ss_85), so the planted fault cannot break a maximum-rise row.
      - sign-off at release

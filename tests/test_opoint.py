@@ -108,6 +108,26 @@ def test_ngspice_error_fails(tmp_path):
         spice.run(deck, tmp_path)
 
 
+RECOVERED_LOG = """Warning: singular matrix:  check node x1.t1
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+"""
+
+
+def test_singular_matrix_that_gmin_stepping_recovers_passes():
+    assert spice.problems(RECOVERED_LOG) == []
+
+
+def test_singular_matrix_alone_fails():
+    assert spice.problems("Warning: singular matrix:  check node x1.t1\n") != []
+
+
+def test_singular_matrix_with_failed_stepping_fails():
+    log = RECOVERED_LOG.replace("Dynamic gmin stepping completed", "Dynamic gmin stepping failed")
+    assert len(spice.problems(log)) == 2
+
+
 def test_run_many_reports_every_failure(tmp_path):
     good = "good\nR1 a 0 1k\nI1 0 a 1m\n.control\nop\nlet v = v(a)\necho \"volts = $&v\"\n.endc\n.end\n"
     bad = "bad\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import jinja2
 
-from carrel.analysis import bench, checks, corners, gmid, noise, opoint, poles, spice
+from carrel.analysis import bench, checks, corners, dc, gmid, noise, opoint, poles, spice
 
 ROOT = corners.ROOT
 NOTE = ROOT / "doc/analysis.md"
@@ -175,6 +175,7 @@ def main(argv=None):
                    "--runs", str(folder / "gmid")])
     results = stage_one(folder / "stage1", arguments.workers)
     rows, fit, measurement, noise_table = model_checks(folder / "checks")
+    channel = dc.table(folder / "channel", arguments.workers)
     minutes = (time.time() - start) / 60
     qualities = [max(poles.describe(pole)[1] for pole in item.loops[DETECTORS[-1]].poles) for item in results["ideal"]]
     changes = [100 * item.gain_change for kind in results.values() for item in kind]
@@ -188,7 +189,9 @@ def main(argv=None):
                 + (", with the committed gm/ID tables" if arguments.skip_tables else "")),
         "results": results, "detectors": DETECTORS, "groups": list(ENC_GROUPS), "checks": rows, "fits": fit,
         "measurement": measurement, "noise_table": noise_table, "tables": table_summary(),
-        "tolerance": checks.TOLERANCE, "noise_tolerance": noise.TOLERANCE})
+        "tolerance": checks.TOLERANCE, "noise_tolerance": noise.TOLERANCE,
+        "channel": channel, "channel_findings": dc.findings(channel), "ramp": dc.RAMP, "settle": dc.SETTLE,
+        "early": dc.EARLY})
     print(f"wrote {arguments.note} in {minutes:.1f} min")
     checks.require(rows)
 

@@ -8,7 +8,9 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*) = (\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|unknown subckt|no such vector|"
-                   r"singular matrix|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+                   r"singular matrix|timestep too small|simulation\(s\) aborted|stepping failed", re.IGNORECASE)
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+RECOVERED = re.compile(r"^Note: (dynamic gmin|source) stepping completed", re.IGNORECASE)
 HANG_GUARD = 900        # seconds; a run this long has hung and fails
 
 
@@ -40,6 +42,20 @@ def figures(text, expect=()):
     return found
 
 
+def problems(log):
+    """Error lines of an ngspice log. A singular matrix on the way to an operating point is
+    no error when gmin or source stepping then completes, because ngspice found the point."""
+    lines = log.splitlines()
+    bad = []
+    for index, line in enumerate(lines):
+        if not ERROR.search(line):
+            continue
+        if SINGULAR.search(line) and any(RECOVERED.search(later) for later in lines[index + 1:index + 6]):
+            continue
+        bad.append(line)
+    return bad
+
+
 def run(deck, folder, expect=()):
     """One ngspice run on one thread in its own folder; returns its figures."""
     if not shutil.which("ngspice"):
@@ -57,7 +73,7 @@ def run(deck, folder, expect=()):
     (folder / "run.out").write_text(log)
     if result.returncode != 0:
         raise SpiceError(f"{folder}: ngspice exited with {result.returncode}\n{log[-2000:]}")
-    bad = [line for line in log.splitlines() if ERROR.search(line)]
+    bad = problems(log)
     if bad:
         raise SpiceError(f"{folder}: " + "; ".join(bad[:5]))
     return figures(log, expect)

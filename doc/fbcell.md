@@ -1,6 +1,6 @@
 # Feedback gain cell
 
-The feedback gain cell `fbcell` is the one cell from which all three stages of the channel are built. This note covers its stage-1 form, which is drawn and signed off now. Stages 2 and 3 add a series input resistor and an offset-current input, and come with the channel's netlist.
+The feedback gain cell `fbcell` is the one cell from which all three stages of the channel are built. This note covers its stage-1 form, which is drawn and signed off now. The template takes the cascode, the shift network, a Miller capacitor, a series input resistor and an offset-current sink as options, and stages 2 and 3 are its other two renders (the channel's note, Stages).
 
 ## Circuit
 
@@ -66,7 +66,7 @@ The cell passes the kit's DRC in KLayout and Magic, LVS and extraction. It measu
 
 ## Rules for the bias cell
 
-The bias cell is not drawn yet. The cell and the reviews above set these rules for it:
+The bias cell exists as a netlist (the channel's note, Bias cell), and is not drawn yet. The cell and the reviews above set these rules for it:
 
 - The shift current is PTAT and is made as a voltage over an xhigh_po resistor of the shift resistor's kind, so the shift does not move with the resistor's corner or its temperature coefficient. With a constant current the drain spans 0.40 to 0.85 V over the corners, and with every xhigh_po resistor scaled to its silicon value A1 falls to 28.8 at sf 85 C.
 - The cascode gate is a fixed drop over the cascode's Vgs, made the same way. A fixed current through xhigh_po put the input device at 273 mV Vds at the low-resistance corners, in the first run of this bench.
@@ -81,6 +81,6 @@ The review of this cell (cases C1 to C10 in `doc/design_review.rst`) found that 
 - Without a Miller capacitor the loop peaks with Cdet at 15 pF (C1).
 - The 50 uA follower is too weak for Rf1 || Rs2 at the peak of a large pulse, which costs linearity (C2).
 - The shift sink's noise through the shift resistor dominates ENC unless the bypass grows to about 1 pF (C5).
-- The same cell cannot serve as stage 2 or 3 with its cascode and this level plan (C3, C4). The generic cell takes the cascode as an option, and stages 2 and 3 get their own level plan, with the shift set per stage from the DC table (L3).
+- The same cell cannot serve as stage 2 or 3 with its cascode and this level plan (C3, C4). The generic cell takes the cascode as an option, and stages 2 and 3 have their own level plan, with the shift set per stage from the DC table (L3). The channel's note gives the first one.
 - Stage 3 keeps its bypass and gets a Miller capacitor of about 0.1 pF, or it peaks with cload at 1 pF (L5).
 - The noise benches must add the res_xhigh_po body noise that ngspice leaves out (C6).

@@ -1,0 +1,63 @@
+# Preamplifier channel netlist
+
+The channel `preamp_channel` is three gain cells in a row, the bias cell that feeds them, two bias filters and the test-injection capacitor. It exists as a netlist only (`build/netlist/preamp_channel.spice`, from `carrel/netlist/preamp_channel.spice.j2`); the layout follows with the primitives. Every element is a kit device: no source, controlled source or ideal passive appears in any cell.
+
+| pin | direction | function |
+|---|---|---|
+| in | input | detector input, at the stage-1 input level |
+| tin | input | test-injection step, through the MIM capacitor into `in` |
+| out | output | output pulse, positive for a negative input charge |
+| vdd | supply | 1.2 V for stages 1 and 2 and the bias cell |
+| vdd_out | supply | 1.2 V for stage 3 alone |
+| vss | ground | ground and the only substrate tie |
+
+## Stages
+
+All three stages are renders of one template, `carrel/netlist/fbcell.spice.j2`. An option is present when its device is in the stage's section of `designs/preamp/sizing.toml`, and each option adds its bias pin.
+
+| option | devices | pin | stage 1 | stage 2 | stage 3 |
+|---|---|---|---|---|---|
+| cascode | `cascode` | vbc | yes | | |
+| shift network | `shift`, `bypass`, `shift_sink` | vbs | 44.3 kohm | | 10 kohm |
+| Miller capacitor | `miller`, input to drain | | | | 7 by 7 um |
+| series input resistor | `series` | | | Rs2, 1 kohm | Rs3, 5 kohm |
+| offset current | `offset`, a sink on the input node | vbo | | 50 uA | 60 uA |
+
+Stage 1 renders to the signed-off `fbcell` line for line, so the channel carries the same cell that `signoff/preamp.toml` judges. Stage 2 is `fbcell_stage2` and stage 3 `fbcell_stage3`.
+
+Stages 2 and 3 have no cascode, because with the stage-1 level plan their loads had no headroom (review case C3). Stage 2 has no shift either. Its output stands about 0.3 V above its input and swings down, and its drain sits at 0.73 to 0.96 V, so the input device keeps more than 0.4 V at the bottom of a 300 mV swing. Stage 3 keeps a shift of 39 to 65 mV, enough to hold its input device 248 mV at sf_85 without pushing its drain into the load at fs_m40.
+
+The stage-2 and stage-3 input devices run at 1.25 times the stage-1 input's current density. At equal density the stage-2 input sat 8 mV under stage 1's, since its drain stands 0.4 V higher and the short device's threshold falls with Vds. Rf2 / Rs2 took that to 47 mV at the stage-2 output. With the denser stage 2 the stage-1 output stands -2 to +5 mV from the stage-2 input over the corners.
+
+## Bias cell
+
+`preamp_bias` is a subcircuit of its own, so that the four-channel array can share one.
+
+- **Core.** A beta multiplier: a diode-connected nfet and one eight times wider with an xhigh_po resistor in its source, closed by a pair of equal pfets. The wide device runs in weak inversion, so the resistor holds a voltage proportional to absolute temperature (59 to 88 mV over the locked corners in a DC run of these sizes) and the core current is that voltage over an xhigh_po resistor, 4.33 uA at tt_27.
+- **vbp** is the core's own pfet diode. Each load finger is one core finger, so stage 1 (80 fingers) carries 80 times the core current.
+- **Branches.** Four pfets of two core fingers each feed the diodes of vbn (follower sinks), vbs (shift sinks), vbo (offset sinks) and vbc.
+- **vbc** is a replica of the stage-1 cascode at the cascode's current density, with a resistor of the shift's kind (0.69 um body) above it. The drop over that resistor is the core's voltage scaled by the resistor ratio, so it does not move with the resistor corner.
+- **Start-up.** A long pfet with its gate at vss pulls the `start` node up while the core is off, and a switch from vbp into the core diode then draws current. Once the core runs, a sense device on the diode's gate holds `start` near vss (8 to 23 mV) and the switch is off.
+- **Offsets.** Both offset sinks are fingers of one mirror on vbo, five for stage 2 and six for stage 3, so their ratio is Rf2 / Rs3 = 6 / 5 and the stage-3 input current from Rs3 is cancelled over every corner.
+
+vbp and vbs are filtered in the channel by 500 kohm of xhigh_po each. vbp is held by the gates of the three loads (about 20 pF), vbs by a 10 by 10 um nfet gate. vbn, vbc and vbo are not filtered.
+
+We made the cascode drop with the core's current, as the rule of the gain cell's note asks (a current over an xhigh_po resistor of the shift's kind), but that current is PTAT, so the drop is too. The input device's Vds goes from 211 mV at -40 C to 319 mV at 85 C, and the cascode keeps 163 mV at sf_85. A drop that is flat in temperature needs a second reference, which the channel sizing can add if the cascode's headroom at 85 C costs A1.
+
+## Operating point
+
+The DC table in `doc/analysis.md` (Channel operating point) gives every node, device and branch of this netlist at the 15 locked corners, and its start-up from a supply ramp. From that table:
+
+| figure | range over the corners |
+|---|---|
+| stage inputs | 0.403 to 0.561 V |
+| output less the stage-3 input | -7 to +35 mV |
+| input device Vds over its Vdsat | 173 mV or more (stage 1 at sf_m40) |
+| stage-3 load Vsd, quiescent | 502 mV or more (fs_m40), before the output swing, which moves the drain by 300 mV or more |
+| supply current | 0.657 to 1.024 mA |
+
+The supply current is over the specification's 1.0 mA at tt_85, ff_85 and fs_85, because every current is PTAT and rises about 19% from 27 to 85 C. The plan's 0.72 mA at tt_27 is the channel sizing's target; these first sizes draw 0.845 mA there, 110 uA of it in the two offsets.
+
+The operating point is solved with gmin stepping first (`.option noopiter`). Plain Newton from zero converged at tt_m40 and ss_85 to a solution with the stage inputs at 7 and 10 V, which no circuit on a 1.2 V supply can reach. Every bench that asks for this channel's operating point needs the same option.
+
+Without its start-up switch the core stays off through the supply ramp at 11 of the 15 corners, and the channel then rests with no load current. Leakage starts it at tt_85, ff_85, fs_85 and ff_hh_85_1v14. The operating point finds the running state at every corner even without the switch, so only the ramp shows the fault. A test keeps the tt_27 case (`tests/test_dc.py`). These runs were made on a copy of the built netlist with the switch line removed, outside the analysis.
