@@ -12,7 +12,7 @@ def device(current, vds=0.5, vdsat=0.1, model=NFET):
 
 
 def point(name="tt_27", supply=400e-6, input_vds=0.5, shift=0.0):
-    """A channel point drawn up by hand: 100 uA in every load and follower, 100 uA of bias."""
+    """A channel point made up for the test: 100 uA in every load and follower, 100 uA of bias."""
     mos = {}
     for stage in dc.STAGES:
         mos[f"xdut.xstage{stage}.xmin"] = device(100e-6, vds=input_vds)

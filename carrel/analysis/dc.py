@@ -84,7 +84,7 @@ class ChannelPoint:
         """The largest distance of the ramp's end from the operating point, and its node."""
         if set(self.start) != set(NODES):
             raise ChannelError(f"{self.corner}: the ramp reads {len(self.start)} of {len(NODES)} nodes")
-        label = max(NODES, key=lambda name: (abs(self.start[name] - self.nodes[name]), name))
+        label = max(NODES, key=lambda name: abs(self.start[name] - self.nodes[name]))
         return abs(self.start[label] - self.nodes[label]), label
 
     def settle_error(self):
@@ -121,10 +121,6 @@ def circuit(netlist_path, supply):
             f"CDET in 0 {DETECTOR:g}\nCLOAD out 0 {LOAD:g}\n")
 
 
-def _label(path, value):
-    return f"{path.replace('.', '_')}__{value}"
-
-
 def op_deck(corner, netlist_path=NETLIST):
     """The channel's operating point at one corner. gmin stepping comes first, because plain Newton from
     zero lands on a solution with nodes far outside the supply at some corners."""
@@ -136,7 +132,7 @@ def op_deck(corner, netlist_path=NETLIST):
         lines.append(f'let value = v({net})\necho "node_{label} = $&value"')
     for path, instance in mos:
         for value in MOS_VALUES:
-            lines.append(f'let value = @m.{path}.m{instance.model}[{value}]\necho "{_label(path, value)} = $&value"')
+            lines.append(f'let value = {opoint.probe(path, instance)}[{value}]\necho "{opoint.label(path, value)} = $&value"')
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", mos
 
@@ -164,7 +160,7 @@ def read(corner, figures, mos):
     point = ChannelPoint(corner.name, {label: take(f"node_{label}") for label in NODES}, {},
                          {"vdd": take("supply_vdd"), "vdd_out": take("supply_vdd_out")}, corner.vdd)
     for path, instance in mos:
-        point.mos[path] = {value: take(_label(path, value)) for value in MOS_VALUES}
+        point.mos[path] = {value: take(opoint.label(path, value)) for value in MOS_VALUES}
         point.mos[path]["model"] = instance.model
     return point
 

@@ -78,11 +78,11 @@ def instances(text, cell=None):
     return found
 
 
-def _probe(path, instance):
+def probe(path, instance):
     return f"@m.{path}.m{instance.model}"
 
 
-def _label(path, value):
+def label(path, value):
     return f"{path.replace('.', '_')}__{value}"
 
 
@@ -91,7 +91,7 @@ def control(devices, passives):
     lines = [".control", "op"]
     for path, instance in devices:
         for value in MOS_VALUES:
-            lines += [f"let value = {_probe(path, instance)}[{value}]", f'echo "{_label(path, value)} = $&value"']
+            lines += [f"let value = {probe(path, instance)}[{value}]", f'echo "{label(path, value)} = $&value"']
     for index, (_, instance) in enumerate(passives):
         if instance.kind == "resistor":
             lines += [f"let value = {DRIVE} / -i(vpassive{index})", f'echo "passive_{index} = $&value"']
@@ -151,16 +151,16 @@ def read(figures, corner, devices, passives):
     for path, _ in devices:
         values = {}
         for value in MOS_VALUES:
-            label = _label(path, value)
-            if label not in figures:
+            name = label(path, value)
+            if name not in figures:
                 raise OperatingPointError(f"{corner.name}: no {value} for {path}")
-            values[value] = figures[label]
+            values[value] = figures[name]
         point.mos[path] = values
     for index, (path, instance) in enumerate(passives):
-        label = f"passive_{index}"
-        if label not in figures:
+        name = f"passive_{index}"
+        if name not in figures:
             raise OperatingPointError(f"{corner.name}: no value for {path}")
-        value = figures[label]
+        value = figures[name]
         if value <= 0:
             raise OperatingPointError(f"{corner.name}: {path} reads {value:g}, not a positive value")
         target = point.resistors if instance.kind == "resistor" else point.capacitors
