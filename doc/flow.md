@@ -1,6 +1,6 @@
 # Build and sign-off flow
 
-`make` renders every netlist from its Jinja2 template and the sizing file, and draws every layout with klayout.db, into `build/netlist` and `build/gds`. `signoff run` then judges what was built. We write no part of what it checks. Its report is `build/signoff/NAME/report.json`, with each tool's script and log beside it.
+`make` renders every netlist from its Jinja2 template and the sizing file, and draws every layout with klayout.db, into `build/netlist` and `build/gds`. The channel's netlists (`fbcell_stage2`, `fbcell_stage3`, `preamp_bias` and `preamp_channel`) have no layout yet, and no configuration judges them until their benches exist. `signoff run` then judges what was built. We write no part of what it checks. Its report is `build/signoff/NAME/report.json`, with each tool's script and log beside it.
 
 | configuration | cells | checks that run | benches |
 |---|---|---|---|
