@@ -32,8 +32,8 @@ XMSB vbs vbs 0 0 sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1
 XDUT in out vdd 0 vbp vbn vbc vbs fbcell
 
 * STAGE-2 INPUT LOAD
-* Rs2 of 1 kohm into a node that follows the input's DC level but is held at AC ground.
-XRS2 out hold 0 sky130_fd_pr__res_xhigh_po_2p85 l=1.331
+* Rs2 of 6 kohm into a node that follows the input's DC level but is held at AC ground.
+XRS2 out hold 0 sky130_fd_pr__res_xhigh_po_2p85 l=8.32
 EREF follow 0 in 0 1
 LREF follow hold 1k
 CREF hold 0 1

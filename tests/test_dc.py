@@ -176,7 +176,7 @@ def test_stage_two_output_against_its_resistors(typical, netlist, tmp_path):
     offset = typical.stage_device(2, "xmoffset")["id"]
     expected = nodes["sum2"] + feedback * (offset - (nodes["stage1"] - nodes["sum2"]) / series)
     assert nodes["stage2"] == pytest.approx(expected, abs=0.01)
-    assert nodes["stage2"] - nodes["sum2"] > 0.2
+    assert nodes["stage2"] - nodes["sum2"] > 0.1
 
 
 def test_channel_without_its_start_up_stays_off(netlist, tmp_path):

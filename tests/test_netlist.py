@@ -154,7 +154,7 @@ def test_stage_forms(netlists):
     assert ports["fbcell_stage2"] == ["in", "out", "vdd", "vss", "vbp", "vbn", "vbo"]
     assert ports["fbcell_stage3"] == ["in", "out", "vdd", "vss", "vbp", "vbn", "vbs", "vbo"]
     stage2, stage3 = netlists["fbcell_stage2"], netlists["fbcell_stage3"]
-    assert "XMCASCODE" not in stage2 and "XRSHIFT" not in stage2 and "XCMILLER" not in stage2
+    assert "XMCASCODE" not in stage2 and "XRSHIFT" not in stage2 and "XCMILLER drain sum" in stage2
     assert "XRSERIES0 in" in stage2 and "XMOFFSET sum vbo" in stage2
     assert "XCMILLER drain sum" in stage3 and "XRSHIFT0 drain gate" in stage3
 

@@ -119,6 +119,18 @@ def test_singular_matrix_that_gmin_stepping_recovers_passes():
     assert spice.problems(RECOVERED_LOG) == []
 
 
+def test_dynamic_gmin_failure_that_true_gmin_recovers_passes():
+    log = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node in\n\n"
+           "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    assert spice.problems(log) == []
+
+
+def test_every_stepping_failed_fails():
+    log = ("Warning: singular matrix:  check node in\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n")
+    assert len(spice.problems(log)) == 3
+
+
 def test_singular_matrix_alone_fails():
     assert spice.problems("Warning: singular matrix:  check node x1.t1\n") != []
 

@@ -8,7 +8,7 @@ BENCH = corners.ROOT / "benches/fbcell_loop.sp"
 NETLIST = corners.ROOT / "build/netlist/fbcell.spice"
 CELL = "fbcell"
 DUT = "xdut"
-OPTIONS = poles.Options()
+OPTIONS = poles.Options(miller=True)
 LOAD = "xrs2"                   # stage-2 input resistor, into a node held at AC ground
 DETECTOR = 15e-12
 CHARGE = channel.CHARGE

@@ -17,6 +17,7 @@ SETTLED_TOLERANCE = 1e-3        # V between the two looks at the ramp's end
 SUM_TOLERANCE = 0.005           # branch currents against the supply pins
 SUM_FLOOR = 0.1e-6              # A, leakage that the branches leave out
 HEADROOM = 0.1                  # V over Vdsat that the sizing targets for every input device
+OPERATING_POINT = ".option noopiter gminsteps=0"
 
 # NODES OF THE TABLE
 # label: net of the channel, as a path from the bench
@@ -122,11 +123,11 @@ def circuit(netlist_path, supply):
 
 
 def op_deck(corner, netlist_path=NETLIST):
-    """The channel's operating point at one corner. gmin stepping comes first, because plain Newton from
-    zero lands on a solution with nodes far outside the supply at some corners."""
+    """The channel's operating point at one corner, by source stepping. Plain Newton from zero and gmin
+    stepping each land on a solution with nodes far outside the supply at some corners and sizings."""
     mos = devices(Path(netlist_path).read_text())
     lines = ["preamp_channel operating point", corners.header(corner).rstrip(),
-             circuit(netlist_path, "{vdd}").rstrip(), ".option noopiter", ".control", "op",
+             circuit(netlist_path, "{vdd}").rstrip(), OPERATING_POINT, ".control", "op",
              'let value = -i(vdd)\necho "supply_vdd = $&value"', 'let value = -i(vddout)\necho "supply_vdd_out = $&value"']
     for label, net in NODES.items():
         lines.append(f'let value = v({net})\necho "node_{label} = $&value"')

@@ -9,8 +9,8 @@ from pathlib import Path
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*) = (\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|unknown subckt|no such vector|"
                    r"singular matrix|timestep too small|simulation\(s\) aborted|stepping failed", re.IGNORECASE)
-SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
-RECOVERED = re.compile(r"^Note: (dynamic gmin|source) stepping completed", re.IGNORECASE)
+SINGULAR = re.compile(r"singular matrix|dynamic gmin stepping failed", re.IGNORECASE)
+RECOVERED = re.compile(r"^Note: (dynamic gmin|true gmin|source) stepping completed", re.IGNORECASE)
 HANG_GUARD = 900        # seconds; a run this long has hung and fails
 
 
@@ -43,8 +43,9 @@ def figures(text, expect=()):
 
 
 def problems(log):
-    """Error lines of an ngspice log. A singular matrix on the way to an operating point is
-    no error when gmin or source stepping then completes, because ngspice found the point."""
+    """Error lines of an ngspice log. A singular matrix or a failed dynamic gmin stepping on the way
+    to an operating point is no error when a later stepping then completes, because ngspice found
+    the point."""
     lines = log.splitlines()
     bad = []
     for index, line in enumerate(lines):

@@ -24,11 +24,12 @@ BIAS_CELL = {
     "start_pullup": ("mos", True), "start_sense": ("mos", True), "start_switch": ("mos", True),
     "branch": ("mos", True),
     "follower_reference": ("mos", True), "shift_reference": ("mos", True),
-    "cascode_reference": ("mos", True), "cascode_resistor": ("resistor", True),
+    "cascode_branch": ("mos", True), "cascode_reference": ("mos", True),
+    "cascode_upper": ("resistor", True), "cascode_lower": ("resistor", True),
     "offset_reference": ("mos", True),
 }
 CHANNEL = {
-    "filter_resistor": ("resistor", True), "filter_shift": ("mos", True),
+    "filter_resistor": ("resistor", True), "filter_shift": ("mos", True), "filter_cascode": ("mos", True),
     "injection": ("capacitor", True),
 }
 SECTIONS = {"fbcell": GAIN_CELL, "stage2": GAIN_CELL, "stage3": GAIN_CELL, "bias": BIAS_CELL, "channel": CHANNEL}

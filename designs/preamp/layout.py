@@ -215,7 +215,9 @@ def fbcell(devices, rows, name="fbcell"):
     passives = Block(top, cache, "passives")
     shift = passives.resistor(devices["shift"], {"r0": "drain", "r1": "gate"}, 0, 0)
     feedback = passives.resistor(devices["feedback"], {"r0": "out", "r1": "in"}, shift.right + BLOCK_GAP, 0)
-    passives.capacitor(devices["bypass"], {"c0": "gate", "c1": "drain"}, feedback.right + BLOCK_GAP, 0)
+    bypass = passives.capacitor(devices["bypass"], {"c0": "gate", "c1": "drain"}, feedback.right + BLOCK_GAP, 0)
+    if "miller" in devices:
+        passives.capacitor(devices["miller"], {"c0": "drain", "c1": "in"}, bypass.right + BLOCK_GAP, 0)
 
     pins = ["in", "out", "vdd", "vss", "vbp", "vbn", "vbc", "vbs"]
     place_in_row(top, [stack, load, small, passives])
