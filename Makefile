@@ -20,8 +20,11 @@ $(BUILT): $(STAMP) $(SOURCES)
 	$(PY) -m carrel.build --out build
 	touch $@
 
-# Regenerates the gm/ID tables, the stage-1 analysis and doc/analysis.md, printing progress by run count.
-analysis: build
+# Rewrites the sizing file, then regenerates the gm/ID tables, the analysis and doc/analysis.md,
+# printing progress by run count.
+analysis: $(STAMP)
+	$(PY) -m carrel.analysis.sizing
+	$(MAKE) build
 	$(PY) -m carrel.analysis.report --workers 8
 
 unit: $(STAMP)

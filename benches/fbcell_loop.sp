@@ -41,6 +41,10 @@ CREF hold 0 1
 * STIMULUS
 IIN 0 in dc 0 ac 1
 
+* Plain Newton lands on a solution with 1.9 mA in the cascode at ff_hh_85_1v14; source
+* stepping finds the bias point.
+.option noopiter gminsteps=0
+
 .control
 op
 let idd_ua = -i(vdd) * 1e6

@@ -150,3 +150,15 @@ def test_closed_loop_poles_against_ac(simulator, tmp_path):
 def test_impulse_peak_against_transient(simulator, tmp_path):
     comparison = checks.impulse_peak(corners.corner("tt_27"), tmp_path)
     assert comparison.passed, comparison.line()
+
+
+def test_failed_comparison_under_a_listed_miss_passes():
+    failed = checks.compare("pole near 40 MHz, frequency", "sf_85", 40.5e6, 31.0e6, 0.10)
+    assert checks.miss_name(failed) == "miss:model_pole_frequency_sf_85"
+    assert checks.require([failed], {"miss:model_pole_frequency_sf_85"}) == [failed]
+
+
+def test_failed_comparison_under_another_corner_fails():
+    failed = checks.compare("pole near 40 MHz, frequency", "tt_27", 40.5e6, 31.0e6, 0.10)
+    with pytest.raises(checks.CheckError):
+        checks.require([failed], {"miss:model_pole_frequency_sf_85"})

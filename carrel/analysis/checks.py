@@ -52,8 +52,17 @@ def compare(figure, corner, model, simulation, tolerance):
     return Comparison(figure, corner, float(model), float(simulation), tolerance)
 
 
-def require(comparisons):
-    failed = [comparison.line() for comparison in comparisons if not comparison.passed]
+def miss_name(comparison):
+    """The pending row that lists a failed comparison as a known miss."""
+    kind = "pole_quality" if comparison.figure.endswith(", Q") else (
+        "pole_frequency" if comparison.figure.endswith(", frequency") else comparison.figure.replace(" ", "_"))
+    return f"miss:model_{kind}_{comparison.corner}"
+
+
+def require(comparisons, listed=frozenset()):
+    """Every comparison passes, or fails under a listed miss row."""
+    failed = [comparison.line() for comparison in comparisons
+              if not comparison.passed and miss_name(comparison) not in listed]
     if failed:
         raise CheckError("\n".join(failed))
     return comparisons

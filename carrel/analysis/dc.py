@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -18,6 +19,12 @@ SUM_TOLERANCE = 0.005           # branch currents against the supply pins
 SUM_FLOOR = 0.1e-6              # A, leakage that the branches leave out
 HEADROOM = 0.1                  # V over Vdsat that the sizing targets for every input device
 OPERATING_POINT = ".option noopiter gminsteps=0"
+# Each way to the operating point in turn: source stepping, gmin stepping and plain Newton each land
+# on a solution with nodes volts outside the supply at some corner and sizing, and a solution is taken
+# only when it is sane.
+METHODS = {"source": OPERATING_POINT, "gmin": ".option noopiter", "newton": ""}
+SANE_MARGIN = 0.1                # V beyond the rails
+SANE_CURRENT = 2e-3              # A from both pins
 
 # NODES OF THE TABLE
 # label: net of the channel, as a path from the bench
@@ -41,6 +48,8 @@ class ChannelPoint:
     mos: dict                                   # path -> {id, vds, vgs, vdsat}
     supplies: dict                              # pin -> A drawn
     vdd: float = 1.2
+    method: str = "source"
+    voltages: dict = field(default_factory=dict)    # every node of the netlist -> V, for nodesets
     start: dict = field(default_factory=dict)   # label -> V at the end of the ramp
     settled: dict = field(default_factory=dict) # label -> V, EARLY before the end
 
@@ -77,6 +86,18 @@ class ChannelPoint:
         """Vds less Vdsat of a stage's input device (V)."""
         values = self.stage_device(stage, "xmin")
         return values["vds"] - values["vdsat"]
+
+    def sane(self):
+        """Every node within the rails and a supply current that a 1.2 V channel can draw."""
+        return (all(-SANE_MARGIN <= value <= self.vdd + SANE_MARGIN for value in self.nodes.values())
+                and 0 < self.supply_current < SANE_CURRENT)
+
+    def nodeset(self):
+        """.nodeset lines of every node of the netlist, to steer another deck of the same netlist to this point."""
+        if not self.voltages:
+            raise ChannelError(f"{self.corner}: no node voltages to set")
+        items = [f"v({net})={value:.9g}" for net, value in sorted(self.voltages.items())]
+        return "".join(".nodeset " + " ".join(items[start:start + 8]) + "\n" for start in range(0, len(items), 8))
 
     def inputs_saturated(self):
         return all(self.saturation(stage) > 0 for stage in STAGES)
@@ -122,12 +143,11 @@ def circuit(netlist_path, supply):
             f"CDET in 0 {DETECTOR:g}\nCLOAD out 0 {LOAD:g}\n")
 
 
-def op_deck(corner, netlist_path=NETLIST):
-    """The channel's operating point at one corner, by source stepping. Plain Newton from zero and gmin
-    stepping each land on a solution with nodes far outside the supply at some corners and sizings."""
+def op_deck(corner, netlist_path=NETLIST, method="source"):
+    """The channel's operating point at one corner, found by one of METHODS."""
     mos = devices(Path(netlist_path).read_text())
     lines = ["preamp_channel operating point", corners.header(corner).rstrip(),
-             circuit(netlist_path, "{vdd}").rstrip(), OPERATING_POINT, ".control", "op",
+             circuit(netlist_path, "{vdd}").rstrip(), METHODS[method], ".control", "op", "print all",
              'let value = -i(vdd)\necho "supply_vdd = $&value"', 'let value = -i(vddout)\necho "supply_vdd_out = $&value"']
     for label, net in NODES.items():
         lines.append(f'let value = v({net})\necho "node_{label} = $&value"')
@@ -176,19 +196,52 @@ def read_ramp(point, figures):
     return point
 
 
+NODE_LINE = re.compile(r"^([A-Za-z_][\w.]*) = (\S+)$")
+
+
+def node_voltages(log):
+    """Every node voltage that print all wrote after the operating point; model-internal nodes (with #)
+    and the echoed figures are left out."""
+    found = {}
+    for line in log.splitlines():
+        match = NODE_LINE.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        if name.startswith(("node_", "supply_", "xdut_")) or "__" in name:
+            continue
+        try:
+            found[name] = float(text)
+        except ValueError:
+            raise ChannelError(f"print all: {line.strip()!r} holds no number") from None
+    return found
+
+
+def first_sane(corner, found, mos, root):
+    for method in METHODS:
+        name = f"op {method} {corner.name}"
+        point = read(corner, found[name], mos)
+        if point.sane():
+            point.method = method
+            point.voltages = node_voltages((spice.job_folder(root, name) / "run.out").read_text())
+            return point
+    raise ChannelError(f"{corner.name}: no way to the operating point finds a solution within the rails")
+
+
 def table(folder, workers=8, netlist_path=NETLIST, names=None, progress=print):
     """Operating point and start-up of the channel at the locked corners, in their order."""
     chosen = [corner for corner in corners.locked_corners() if names is None or corner.name in names]
     jobs, lists = {}, {}
     for corner in chosen:
-        text, mos = op_deck(corner, netlist_path)
-        jobs[f"op {corner.name}"] = (text, ())
+        for method in METHODS:
+            text, mos = op_deck(corner, netlist_path, method)
+            jobs[f"op {method} {corner.name}"] = (text, ())
         jobs[f"ramp {corner.name}"] = (ramp_deck(corner, netlist_path), ())
         lists[corner.name] = mos
-    found = spice.run_many(jobs, Path(folder), workers, progress)
+    found = spice.run_many(jobs, Path(folder), workers, progress, keep_logs=True)
     points = []
     for corner in chosen:
-        point = read(corner, found[f"op {corner.name}"], lists[corner.name])
+        point = first_sane(corner, found, lists[corner.name], Path(folder))
         read_ramp(point, found[f"ramp {corner.name}"])
         point.check_sum()
         points.append(point)

@@ -8,9 +8,11 @@ from pathlib import Path
 
 import jinja2
 
-from carrel.analysis import bench, checks, corners, dc, gmid, noise, opoint, poles, spice
+from carrel.analysis import area, bench, checks, corners, dc, gmid, noise, opoint, poles, response, silicon, spice
+from carrel.netlist import load_sizing
 
 ROOT = corners.ROOT
+SIZING_PATH = ROOT / "designs/preamp/sizing.toml"
 NOTE = ROOT / "doc/analysis.md"
 TEMPLATE = "analysis.md.j2"
 CHARGE = bench.CHARGE
@@ -141,6 +143,65 @@ def table_summary(corner="tt_27", vds=0.3):
     return rows
 
 
+SILICON_CORNERS = ("tt_m40", "tt_85", "ff_85", "fs_85")
+BUDGET_SOURCES = 10
+
+
+def worst(items, value, largest=True):
+    """The item with the greatest (or least) value; ties go to the earlier item."""
+    if not items:
+        raise ValueError("no items to choose from")
+    best = items[0]
+    for item in items[1:]:
+        if (value(item) > value(best)) if largest else (value(item) < value(best)):
+            best = item
+    return best
+
+
+def channel_study(folder, workers, nodesets, netlist=dc.NETLIST, sizing_path=SIZING_PATH):
+    """Pulses, noise, supply with silicon resistances, area and the planted faults of the sized channel."""
+    folder = Path(folder)
+    results = response.figures(folder / "figures", netlist, workers=workers, nodesets=nodesets)
+    small = response.small_detector(folder / "small_detector", netlist, workers=workers, progress=None,
+                                    nodesets=nodesets)
+    noisiest = worst(results, lambda item: item.enc)
+    budget = sorted(noisiest.sources.items(), key=lambda pair: (-pair[1], pair[0]))[:BUDGET_SOURCES]
+    hungriest = worst(results, lambda item: item.supply)
+
+    kits, supplies = {}, []
+    for name in SILICON_CORNERS:
+        corner = corners.corner(name)
+        kits[name] = silicon.read_kit(corner, folder / "silicon" / name / "kit")
+        supplies.append({"corner": name,
+                         "kit": silicon.supply_current(netlist, corner, folder / "silicon" / name / "plain",
+                                                       nodeset=nodesets[name]),
+                         "silicon": silicon.supply_current(netlist, corner, folder / "silicon" / name / "scaled",
+                                                           silicon=True, kit=kits[name], nodeset=nodesets[name])})
+
+    slowest = worst(results, lambda item: item.pulse().rise)
+    weakest = worst(results, lambda item: item.pulse().gain, largest=False)
+    halved = response.halved_input(sizing_path, folder / "faults")
+    shorted = response.shorted_feedback(netlist, folder / "faults")
+    cases = [(label, path, name) for label, path in (("design", netlist), ("halved input", halved),
+                                                     ("shorted Rf1", shorted))
+             for name in dict.fromkeys(("tt_27", slowest.corner, weakest.corner))]
+    faults = response.fault_figures(folder / "faults", cases, workers, progress=None, nodesets=nodesets)
+
+    table = area.channel_table(load_sizing(sizing_path), str(sizing_path))
+    return {"figures": results, "small": small, "noisiest": noisiest, "budget": budget, "hungriest": hungriest,
+            "silicon_supplies": silicon_rows(supplies), "faults": faults,
+            "fault_corners": list(dict.fromkeys(("tt_27", slowest.corner, weakest.corner))),
+            "area_table": area.markdown(table), "area": table}
+
+
+def silicon_rows(supplies):
+    return [dict(row, change=row["silicon"] / row["kit"] - 1) for row in supplies]
+
+
+def pending_rows(path=ROOT / "signoff/pending"):
+    return {line.split()[0] for line in Path(path).read_text().splitlines() if line.strip()}
+
+
 def revision():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
@@ -176,6 +237,7 @@ def main(argv=None):
     results = stage_one(folder / "stage1", arguments.workers)
     rows, fit, measurement, noise_table = model_checks(folder / "checks")
     channel = dc.table(folder / "channel", arguments.workers)
+    study = channel_study(folder / "study", arguments.workers, {point.corner: point.nodeset() for point in channel})
     minutes = (time.time() - start) / 60
     qualities = [max(poles.describe(pole)[1] for pole in item.loops[DETECTORS[-1]].poles) for item in results["ideal"]]
     changes = [100 * item.gain_change for kind in results.values() for item in kind]
@@ -191,9 +253,9 @@ def main(argv=None):
         "measurement": measurement, "noise_table": noise_table, "tables": table_summary(),
         "tolerance": checks.TOLERANCE, "noise_tolerance": noise.TOLERANCE,
         "channel": channel, "channel_findings": dc.findings(channel), "ramp": dc.RAMP, "settle": dc.SETTLE,
-        "early": dc.EARLY})
+        "early": dc.EARLY} | study)
     print(f"wrote {arguments.note} in {minutes:.1f} min")
-    checks.require(rows)
+    checks.require(rows, pending_rows())
 
 
 if __name__ == "__main__":

@@ -327,13 +327,15 @@ def silicon_netlist(text, temperature, corner, folder=None, kit=None):
 
 # SUPPLY CURRENT
 
-def supply_deck(corner, netlist_path):
+def supply_deck(corner, netlist_path, nodeset=""):
     return "\n".join(["preamp_channel supply current", corners.header(corner).rstrip(),
-                      dc.circuit(netlist_path, "{vdd}").rstrip(), dc.OPERATING_POINT, ".control", "op",
+                      dc.circuit(netlist_path, "{vdd}").rstrip() + "\n" + nodeset.rstrip(),
+                      "" if nodeset else dc.OPERATING_POINT,
+                      ".control", "op",
                       "let value = -i(vdd) - i(vddout)", 'echo "supply = $&value"', ".endc", ".end"]) + "\n"
 
 
-def supply_current(netlist_path, corner, folder, silicon=False, kit=None):
+def supply_current(netlist_path, corner, folder, silicon=False, kit=None, nodeset=""):
     """Current of both supplies at the operating point, with the kit's or the silicon resistances."""
     folder = Path(folder)
     if silicon:
@@ -341,7 +343,7 @@ def supply_current(netlist_path, corner, folder, silicon=False, kit=None):
         text = silicon_netlist(Path(netlist_path).read_text(), corner.temp, corner, folder / "kit", kit)
         netlist_path = folder / "silicon.spice"
         netlist_path.write_text(text)
-    return spice.run(supply_deck(corner, netlist_path), folder / "op", expect=("supply",))["supply"]
+    return spice.run(supply_deck(corner, netlist_path, nodeset), folder / "op", expect=("supply",))["supply"]
 
 
 # REPORT

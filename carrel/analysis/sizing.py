@@ -1,9 +1,8 @@
 import argparse
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from carrel.analysis import corners, opoint, report, spice
+from carrel.analysis import corners, opoint, spice
 from carrel.devices.resistor import BODY_WIDTHS
 from carrel.netlist import SizingError, load_sizing, section, SECTIONS
 
@@ -69,7 +68,7 @@ STAGE1 = {
     "follower": Mos(NATIVE, 10.0, 0.5, 1, "native follower, about 55 uA"),
     "follower_sink": fingers(NFET, 5.0, 10, 1.0, "50 uA from vbn at 1 uA/um"),
     "shift_sink": Mos(NFET, 5.0, 1.0, 1, "5 uA from vbs, PTAT"),
-    "shift": Resistor(0.69, 31.1e3, 2, "about 0.16 V at the shift current; 44 kohm left the load 0.2 V short at the top of the swing at fs_m40"),
+    "shift": Resistor(0.69, 31.1e3, 2, "about 0.16 V at the shift current; 44 kohm left the load out of room at the top of a -150 fC pulse at -40 C, and 27 kohm cost the fbcell_loop bench its A1 at sf_85 (33.9)"),
     "bypass": Capacitor(20.0, 20.0, "the largest plate (capm.6); it takes the shift sink's noise below 0.5 MHz"),
     "feedback": Resistor(1.41, 9.0e3, 4, "Rf1; 13.5 kohm gave less noise but a stage-1 swing that the drain could not hold at -40 C"),
     "miller": Capacitor(12.0, 12.0, "Cm1, input to cascode drain; it damps the loop and holds the input step of a large charge"),
@@ -87,7 +86,7 @@ STAGE2 = {
 STAGE3 = {
     "input": fingers(NFET, 5.0, 36, 0.35, "the stage-2 density"),
     "load": fingers(PFET, LOAD_FINGER, 12, 2.0, "12 core fingers, about 52 uA"),
-    "follower": Mos(NATIVE, 12.0, 0.5, 1, "output follower"),
+    "follower": Mos(NATIVE, 30.0, 0.5, 1, "wide, so that its gate and the stage-3 drain stand low enough for the +300 mV swing at -40 C"),
     "follower_sink": fingers(NFET, 4.0, 16, 1.0, "64 uA from vbn, enough to pull 1 pF and Rf3 down on the fall"),
     "shift": Resistor(0.69, 5.0e3, 1, "about 25 mV, which keeps the input device 0.2 V at 85 C"),
     "bypass": Capacitor(5.0, 5.0, "bypass of the stage-3 shift"),
@@ -177,8 +176,8 @@ def entries(lines):
             yield name, key, fields, comment
 
 
-def text(lines, run):
-    parts = [f"# Sizes of the preamplifier channel, written by python -m carrel.analysis.sizing on {run}.",
+def text(lines):
+    parts = ["# Sizes of the preamplifier channel, written by python -m carrel.analysis.sizing (make analysis).",
              f"# Resistor lengths come from copies of each body at {CORNER} in that run; every other value is",
              "# a choice of the sizing, with its reason beside it. Edit carrel/analysis/sizing.py, not this file.", ""]
     current = None
@@ -201,14 +200,14 @@ def check(path):
     return sizing
 
 
-def write(path=SIZING, folder=corners.ROOT / "build/analysis/sizing", run=None):
+def write(path=SIZING, folder=corners.ROOT / "build/analysis/sizing"):
     widths = sorted({device.w for devices in DESIGN.values() for device in devices.values()
                      if isinstance(device, Resistor)})
     unknown = [width for width in widths if width not in BODY_WIDTHS]
     if unknown:
         raise DesignError(f"body width {unknown[0]} um is not one of the kit's")
     lines = resistance_line(widths, corners.corner(CORNER), folder)
-    written = text(lines, run or report.revision())
+    written = text(lines)
     Path(path).write_text(written)
     try:
         check(path)

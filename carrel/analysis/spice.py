@@ -80,9 +80,13 @@ def run(deck, folder, expect=()):
     return figures(log, expect)
 
 
-def run_many(jobs, root, workers=8, progress=print):
-    """Runs named decks, one folder per worker, and reports progress by run count.
-    jobs: {name: (deck, expected names)}. Every failure is raised after the rest have run."""
+def job_folder(root, name):
+    return Path(root) / name.replace(" ", "_")
+
+
+def run_many(jobs, root, workers=8, progress=print, keep_logs=False):
+    """Runs named decks, one folder per worker (or per job, to keep every log), and reports progress
+    by run count. jobs: {name: (deck, expected names)}. Every failure is raised after the rest have run."""
     root = Path(root)
     names = list(jobs)
     total = len(names)
@@ -96,7 +100,7 @@ def run_many(jobs, root, workers=8, progress=print):
             slot = free.pop()
         try:
             deck, expect = jobs[name]
-            return run(deck, root / f"worker_{slot}", expect)
+            return run(deck, job_folder(root, name) if keep_logs else root / f"worker_{slot}", expect)
         finally:
             with lock:
                 free.append(slot)

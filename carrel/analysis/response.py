@@ -1,0 +1,246 @@
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from carrel.analysis import corners, dc, noise, opoint, spice
+from carrel.netlist import channel_netlists, load_sizing
+
+ELECTRON = noise.ELECTRON
+CHARGE = -40e-15
+CHARGES = (-5e-15, -20e-15, -40e-15, -80e-15, -150e-15)
+PULSE = 50e-12                          # s, width of the current pulse that stands in for an impulse
+DELAY = 5e-9
+STEP, STOP = 20e-12, 250e-9
+NOISE_BAND = (1e3, 1e9)
+NOISE_POINTS = 40                       # per decade
+# At the default reltol the operating point is off by about a millivolt, and the slow vbp filter then
+# drifts the output through the transient by enough to move the peak of a 5 fC pulse by 3%.
+OPTIONS = dc.OPERATING_POINT + " reltol=1e-4"
+# With a nodeset of every node, plain Newton starts at the point; stepping would start again from zero.
+STEERED = ".option reltol=1e-4"
+
+
+class ResponseError(ValueError):
+    pass
+
+
+@dataclass
+class Pulse:
+    charge: float                       # C
+    peak: float                         # V above the baseline
+    low: float                          # V, the largest excursion below the baseline
+    rise: float                         # s, 10-90%
+    fall: float                         # s, 90-10%
+
+    @property
+    def gain(self):
+        """mV/fC, the specification's sense: a negative charge and a positive pulse give a positive gain."""
+        return (self.peak * 1e3) / (-self.charge * 1e15)
+
+
+@dataclass
+class Figures:
+    corner: str
+    pulses: list
+    supply: float                       # A
+    enc: float = math.nan               # e- rms
+    sources: dict = field(default_factory=dict)     # source -> e- rms
+
+    def pulse(self, charge=CHARGE):
+        for item in self.pulses:
+            if math.isclose(item.charge, charge):
+                return item
+        raise ResponseError(f"{self.corner}: no pulse of {charge:g} C")
+
+    @property
+    def linearity(self):
+        return linearity([(item.charge, item.peak) for item in self.pulses])
+
+
+def linearity(points):
+    """Largest deviation of the peaks from the least-squares line through the origin, as a share of the
+    line's value, in percent."""
+    if len(points) < 2:
+        raise ResponseError("linearity needs two charges or more")
+    charges = [abs(charge) for charge, _ in points]
+    peaks = [peak for _, peak in points]
+    if not all(math.isfinite(value) for value in charges + peaks) or min(charges) <= 0:
+        raise ResponseError(f"linearity of unusable points {points!r}")
+    slope = sum(charge * peak for charge, peak in zip(charges, peaks)) / sum(charge * charge for charge in charges)
+    if not slope > 0:
+        raise ResponseError(f"the peaks fall with the charge (slope {slope:g} V/C)")
+    return 100 * max(abs(peak - slope * charge) / (slope * charge) for charge, peak in zip(charges, peaks))
+
+
+# DECKS
+
+def bench(netlist_path, extra=""):
+    return (dc.circuit(netlist_path, "{vdd}").replace(f"CDET in 0 {dc.DETECTOR:g}", "CDET in 0 {cdet}")
+            + ".param cdet=15p charge=-40f\n"
+            + f"ICHARGE in 0 dc 0 ac 1 pulse(0 {{-charge/{PULSE:g}}} {DELAY:g} 1p 1p {PULSE - 2e-12:g} 1)\n"
+            + (STEERED if extra.startswith(".nodeset") else OPTIONS) + "\n" + extra)
+
+
+def pulse_control(index):
+    """Peak, undershoot and both edges of v(out) from its value before the pulse, as PULSE<index>_*."""
+    name = f"pulse{index}"
+    return (f"tran {STEP:g} {STOP:g}\n"
+            "let swing = v(out) - v(out)[0]\nlet high = vecmax(swing)\nlet low = vecmin(swing)\n"
+            "let lower = 0.1 * high\nlet upper = 0.9 * high\n"
+            "meas tran edge_a when swing=lower rise=1\nmeas tran edge_b when swing=upper rise=1\n"
+            "meas tran edge_c when swing=upper fall=1\nmeas tran edge_d when swing=lower fall=1\n"
+            f'echo "{name}_peak = $&high"\necho "{name}_low = $&low"\n'
+            f"let value = edge_b - edge_a\necho \"{name}_rise = $&value\"\n"
+            f"let value = edge_d - edge_c\necho \"{name}_fall = $&value\"\n")
+
+
+def pulse_deck(corner, netlist_path, charges=CHARGES, cdet=15e-12, nodeset=""):
+    lines = ["preamp_channel pulses", corners.header(corner).rstrip(), bench(netlist_path, nodeset).rstrip(), ".control"]
+    for index, charge in enumerate(charges):
+        lines += [f"alterparam charge = {charge:g}", f"alterparam cdet = {cdet:g}", "reset", pulse_control(index).rstrip()]
+    lines += ["op", "let value = -i(vdd) - i(vddout)", 'echo "supply = $&value"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_pulses(found, charges, corner_name):
+    pulses = []
+    for index, charge in enumerate(charges):
+        names = [f"pulse{index}_{part}" for part in ("peak", "low", "rise", "fall")]
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise ResponseError(f"{corner_name}: no {missing[0]}")
+        peak, low, rise, fall = (found[name] for name in names)
+        if not (peak > 0 and rise > 0 and fall > 0):
+            raise ResponseError(f"{corner_name}: the {charge:g} C pulse reads peak {peak:g} V, rise {rise:g} s, "
+                                f"fall {fall:g} s")
+        pulses.append(Pulse(charge, peak, low, rise, fall))
+    return pulses
+
+
+def noise_deck(corner, netlist_path, stand_ins, nodeset=""):
+    low, high = NOISE_BAND
+    return "\n".join(["preamp_channel noise", corners.header(corner).rstrip(),
+                      bench(netlist_path, nodeset + "* XHIGH_PO BODY NOISE\n" + noise.stand_in_text(stand_ins)).rstrip(),
+                      ".control", f"noise v(out) ICHARGE dec {NOISE_POINTS} {low:g} {high:g} 1",
+                      "setplot noise2", "print all", ".endc", ".end"]) + "\n"
+
+
+def stand_ins(netlist_path, corner, folder):
+    """Noise-only 4kT/R stand-ins across every xhigh_po body of the channel, as the analysis checks use."""
+    text = Path(netlist_path).read_text()
+    instances = noise.xhigh_po_instances(text, dc.CELL, dc.DUT)
+    deck = "resistor copies\n" + corners.header(corner) + opoint.passive_copies(instances) + opoint.control([], instances)
+    values = opoint.read(spice.run(deck, Path(folder) / "copies"), corner, [], instances).resistors
+    heads = noise.read_heads([instance for _, instance in instances], corner, Path(folder) / "heads")
+    return noise.body_stand_ins(text, values, heads, dc.CELL, dc.DUT)
+
+
+def source_of(generator, bodies):
+    """The device or resistor that a noise generator belongs to, as a path below the channel."""
+    for element, path in bodies.items():
+        if generator == element or generator.startswith(element + "_"):
+            return path.removeprefix(f"{dc.DUT}.")
+    parts = generator.split(".")
+    if parts[0] in ("m", "r") and len(parts) >= 4 and parts[1] == dc.DUT:
+        return ".".join(parts[2:4])
+    raise ResponseError(f"noise generator {generator!r} belongs to no device of the channel")
+
+
+def noise_sources(log, bodies, per_electron):
+    total, generators = noise.read_summary(log)
+    powers = {}
+    for generator, value in generators.items():
+        source = source_of(generator, bodies)
+        powers[source] = powers.get(source, 0.0) + value * value
+    return total / per_electron, {source: math.sqrt(power) / per_electron for source, power in powers.items()}
+
+
+# RUNS
+
+def small_detector(folder, netlist_path=dc.NETLIST, cdet=5e-12, workers=8, progress=print, nodesets=None):
+    """The -40 fC pulse with the smaller detector, at every locked corner."""
+    chosen = corners.locked_corners()
+    nodesets = nodesets or {}
+    jobs = {corner.name: (pulse_deck(corner, netlist_path, (CHARGE,), cdet, nodesets.get(corner.name, "")), ())
+            for corner in chosen}
+    found = spice.run_many(jobs, Path(folder) / "runs", workers, progress)
+    return {corner.name: read_pulses(found[corner.name], (CHARGE,), corner.name)[0] for corner in chosen}
+
+
+def figures(folder, netlist_path=dc.NETLIST, names=None, workers=8, with_noise=True, charges=CHARGES,
+            progress=print, nodesets=None):
+    """Pulses, supply current and ENC of the channel at the locked corners, in their order. A nodeset
+    per corner (from the DC table's operating point) steers each deck away from the solutions outside
+    the rails that plain stepping can find."""
+    nodesets = nodesets or {}
+    chosen = [corner for corner in corners.locked_corners() if names is None or corner.name in names]
+    if CHARGE not in charges:
+        raise ResponseError(f"the charges must hold the specification's {CHARGE:g} C")
+    folder = Path(folder)
+    jobs, bodies = {}, {}
+    for corner in chosen:
+        jobs[f"pulses {corner.name}"] = (pulse_deck(corner, netlist_path, charges, nodeset=nodesets.get(corner.name, "")),
+                                         ("supply",))
+        if with_noise:
+            found = stand_ins(netlist_path, corner, folder / "stand_ins" / corner.name)
+            bodies[corner.name] = {item.element: item.path for item in found}
+            jobs[f"noise {corner.name}"] = (noise_deck(corner, netlist_path, found, nodesets.get(corner.name, "")),
+                                            ("onoise_total",))
+    runs = folder / "runs"
+    found = spice.run_many(jobs, runs, workers, progress, keep_logs=True)
+    results = []
+    for corner in chosen:
+        measured = found[f"pulses {corner.name}"]
+        result = Figures(corner.name, read_pulses(measured, charges, corner.name), measured["supply"])
+        if with_noise:
+            per_electron = result.pulse().peak / (-CHARGE / ELECTRON)
+            log = (spice.job_folder(runs, f"noise {corner.name}") / "run.out").read_text()
+            result.enc, result.sources = noise_sources(log, bodies[corner.name], per_electron)
+        results.append(result)
+    return results
+
+
+# PLANTED FAULTS
+# The two faults of the specification that a sizing can answer before the layout exists: the stage-1
+# input at half its width, and half of Rf1's segments shorted by metal.
+
+def halved_input(sizing_path, folder):
+    sizing = load_sizing(sizing_path)
+    entry = sizing["fbcell"]["input"]
+    entry["w"] = entry["w"] / 2
+    path = Path(folder) / "halved_input.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(channel_netlists(sizing, str(sizing_path))[dc.CELL])
+    return path
+
+
+def shorted_feedback(netlist_path, folder):
+    text = Path(netlist_path).read_text()
+    lines, inside, segments = [], False, []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "fbcell"]:
+            inside = True
+        elif words[:2] == [".ends", "fbcell"]:
+            inside = False
+        if inside and words and words[0].startswith("XRFEEDBACK"):
+            segments.append(len(lines))
+        lines.append(line)
+    if len(segments) < 2 or len(segments) % 2:
+        raise ResponseError(f"Rf1 has {len(segments)} segments, which do not halve")
+    for index in segments[:len(segments) // 2]:
+        words = lines[index].split()
+        lines[index] = f"RSHORT{words[0][1:]} {words[1]} {words[2]} 1m"
+    path = Path(folder) / "shorted_feedback.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def fault_figures(folder, cases, workers=8, progress=print, nodesets=None):
+    """The -40 fC pulse of each (label, netlist, corner name)."""
+    nodesets = nodesets or {}
+    jobs = {f"{label} {name}": (pulse_deck(corners.corner(name), netlist, (CHARGE,), nodeset=nodesets.get(name, "")), ())
+            for label, netlist, name in cases}
+    found = spice.run_many(jobs, Path(folder) / "runs", workers, progress)
+    return {(label, name): read_pulses(found[f"{label} {name}"], (CHARGE,), name)[0] for label, _, name in cases}

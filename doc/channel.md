@@ -18,12 +18,15 @@ All three stages are renders of one template, `carrel/netlist/fbcell.spice.j2`. 
 | option | devices | pin | stage 1 | stage 2 | stage 3 |
 |---|---|---|---|---|---|
 | cascode | `cascode` | vbc | yes | | |
-| shift network | `shift`, `bypass`, `shift_sink` | vbs | 44.3 kohm | | 10 kohm |
-| Miller capacitor | `miller`, input to drain | | | | 7 by 7 um |
-| series input resistor | `series` | | | Rs2, 1 kohm | Rs3, 5 kohm |
-| offset current | `offset`, a sink on the input node | vbo | | 50 uA | 60 uA |
+| shift network | `shift`, `bypass`, `shift_sink` | vbs | 31 kohm, 20 by 20 um bypass | | 5 kohm |
+| Miller capacitor | `miller`, input to drain | | 12 by 12 um | 6 by 6 um | 8 by 8 um |
+| series input resistor | `series` | | | Rs2, 6 kohm | Rs3, 10 kohm |
+| feedback resistor | `feedback` | | Rf1, 9 kohm | Rf2, 27 kohm | Rf3, 10 kohm |
+| offset current | `offset`, a sink on the input node | vbo | | 7 uA | 20 uA |
 
-Stage 1 renders to the signed-off `fbcell` line for line, so the channel carries the same cell that `signoff/preamp.toml` judges. Stage 2 is `fbcell_stage2` and stage 3 `fbcell_stage3`.
+Stage 1 renders to the signed-off `fbcell` line for line, so the channel carries the same cell that `signoff/preamp.toml` judges. Stage 2 is `fbcell_stage2` and stage 3 `fbcell_stage3`. Every size comes from `carrel/analysis/sizing.py`, which writes `designs/preamp/sizing.toml` with the reason for each value.
+
+The Miller capacitors set the pulse shape. Cm1 makes the stage-1 loop's pole independent of A1 and holds down the input step of a large charge, which the weak-inversion input device would otherwise turn into a gain that grows with the charge. Cm2 sets the stage-2 pole, and with it a rise time near 7 ns, slow enough to keep the input device's series noise in the specification's budget. Stage 2 runs at a gain of about -4.5 and stage 3 at -1.
 
 Stages 2 and 3 have no cascode, because with the stage-1 level plan their loads had no headroom (review case C3). Stage 2 has no shift either. Its output stands about 0.3 V above its input and swings down, and its drain sits at 0.73 to 0.96 V, so the input device keeps more than 0.4 V at the bottom of a 300 mV swing. Stage 3 keeps a shift of 39 to 65 mV, enough to hold its input device 248 mV at sf_85 without pushing its drain into the load at fs_m40.
 
@@ -35,14 +38,12 @@ The stage-2 and stage-3 input devices run at 1.25 times the stage-1 input's curr
 
 - **Core.** A beta multiplier: a diode-connected nfet and one eight times wider with an xhigh_po resistor in its source, closed by a pair of equal pfets. The wide device runs in weak inversion, so the resistor holds a voltage proportional to absolute temperature (59 to 88 mV over the locked corners in a DC run of these sizes) and the core current is that voltage over an xhigh_po resistor, 4.33 uA at tt_27.
 - **vbp** is the core's own pfet diode. Each load finger is one core finger, so stage 1 (80 fingers) carries 80 times the core current.
-- **Branches.** Four pfets of two core fingers each feed the diodes of vbn (follower sinks), vbs (shift sinks), vbo (offset sinks) and vbc.
-- **vbc** is a replica of the stage-1 cascode at the cascode's current density, with a resistor of the shift's kind (0.69 um body) above it. The drop over that resistor is the core's voltage scaled by the resistor ratio, so it does not move with the resistor corner.
+- **Branches.** Three pfets of one core finger each feed the diodes of vbn (follower sinks), vbs (shift sinks) and vbo (offset sinks), and one of two fingers feeds the vbc multiplier.
+- **vbc** comes from a Vgs multiplier on a replica of the stage-1 cascode: two resistors of one kind hold vbc at 1.5 times the replica's Vgs. The input device's Vds is then about half a Vgs, which falls when hot, where the cascode needs the room, and does not move with the resistor corner.
 - **Start-up.** A long pfet with its gate at vss pulls the `start` node up while the core is off, and a switch from vbp into the core diode then draws current. Once the core runs, a sense device on the diode's gate holds `start` near vss (8 to 23 mV) and the switch is off.
-- **Offsets.** Both offset sinks are fingers of one mirror on vbo, five for stage 2 and six for stage 3, so their ratio is Rf2 / Rs3 = 6 / 5 and the stage-3 input current from Rs3 is cancelled over every corner.
+- **Offsets.** Both offset sinks are fingers of one mirror on vbo at L = 4 um, so their ratio is Rf2 / Rs3 = 2.7 and the stage-3 input current from Rs3 is cancelled over every corner. They lift the stage-2 output about 0.2 V, which leaves its input device room at the bottom of its swing.
 
-vbp and vbs are filtered in the channel by 500 kohm of xhigh_po each. vbp is held by the gates of the three loads (about 20 pF), vbs by a 10 by 10 um nfet gate. vbn, vbc and vbo are not filtered.
-
-We made the cascode drop with the core's current, as the rule of the gain cell's note asks (a current over an xhigh_po resistor of the shift's kind), but that current is PTAT, so the drop is too. The input device's Vds goes from 211 mV at -40 C to 319 mV at 85 C, and the cascode keeps 163 mV at sf_85. A drop that is flat in temperature needs a second reference, which the channel sizing can add if the cascode's headroom at 85 C costs A1.
+vbp, vbs and vbc are filtered in the channel by 500 kohm of xhigh_po each. vbp is held by the gates of the three loads (about 20 pF), vbs and vbc each by a 10 by 10 um nfet gate. vbn and vbo are not filtered. The vbc filter matters twice: the multiplier's resistors are the noisiest source of the bias cell, and with vbc at AC ground Cm1 damps the stage-1 loop (an unfiltered vbc left a 15% undershoot).
 
 ## Operating point
 
