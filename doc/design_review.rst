@@ -99,7 +99,7 @@ Two cases came from a second reading of the plan and the specification. Each was
      - The offsets need at least 0.3 V / 6 kohm = 50 uA and 0.3 V / 5 kohm = 60 uA, both through the stage-2 follower, which the 50 uA bias allowance does not hold. With the xhigh_po tc1 that ngspice leaves out, the budget reaches 1.05 to 1.11 mA on silicon at 85 C.
      - binding row on silicon
      - Not built yet. The rule is in doc/fbcell.md (bias cell): count both offsets and the tc1, and run the supply current at 85 C with silicon resistances against 1.0 mA.
-     - miss:supply_current_silicon_85c until the bias cell and the op bench exist
+     - closed by the channel sizing (outcome table below); then the op bench
 
 Review of the moved level shift
 -------------------------------
@@ -124,7 +124,7 @@ The move of the shift to the follower's gate, before the cascode was added, was 
      - Followers sized for their loads, the shift sinks and both offsets come to 865 to 1015 uA at tt before the bias cell, 1.06 to 1.12 mA at ff_85 by the plan's factor.
      - binding row (supply current)
      - None inside the change. The current split is reopened with the channel sizing.
-     - miss:supply_current_silicon_85c; op bench at ff_85 and ff_hh_85_1v14
+     - closed by the channel sizing (outcome table below); then the op bench at ff_85 and ff_hh_85_1v14
    * - L3
      - The 0.15 V shift that stage 1 needs breaks linearity when cold in stages 2 and 3: 12.6% at fs_m40 in stage 2 and 5.4% in stage 3.
      - binding row (linearity)
@@ -134,7 +134,7 @@ The move of the shift to the follower's gate, before the cascode was added, was 
      - The shift sink's current noise reaches the drain multiplied by the shift network: 2140 e- at tt and 2370 e- at sf_85 in quadrature with Cb = 1 pF, and over 7000 e- without it.
      - binding row (ENC)
      - A larger Cb in stage 1 (3 pF takes the sink's share to 150 e-) and an RC filter on the sink gate. The hand noise formula carries the sink's term.
-     - miss:fbcell_shift_noise. Model figure: the shift sink holds 2219 to 3804 e- of stage 1's 4014 to 6436 e- at 15 pF, and its vbs reference 1499 to 2585 e- (channel analysis, stage 1 as it stands); then the noise bench and the ENC proof
+     - closed by the channel sizing (outcome table below). The first cell's model figure was 2219 to 3804 e- from the shift sink of stage 1's 4014 to 6436 e-; then the noise bench and the ENC proof
    * - L5
      - Stage 3 without the bypass peaks by 7.3 to 49 at 124 to 188 MHz with cload 1 pF, and still by 1.3 to 2.2 with a 0.1 pF Miller capacitor.
      - binding rows (rise, gain, linearity)
@@ -164,12 +164,12 @@ The stage-1 cell that fixes S1 (cascode, shift at the follower gate, PTAT shift 
      - The cascode takes away the Miller capacitance that the plan relies on. At Cdet 15 pF the loop peaks 1.20 to 1.40 times its DC value and the output undershoots 10 to 18%, and the gain moves 16 to 25% from 5 to 15 pF.
      - rise and linearity at risk, cdet stretch row
      - A Miller capacitor from the input to the cascode drain, sized with Rf1 and the stage-2 gain on the extracted cell (0.3 pF gave peaking of 1.14 to 1.25).
-     - miss:fbcell_compensation. Model figure: with every bias node at AC ground the closed loop rings with Q of 3.5 to 6.7 at 15 pF and the stage-1 peak moves 53 to 56% from 5 to 15 pF; the bench's unbypassed vbc damps it to Q under 1.1 (channel analysis, stage 1 as it stands); then the impulse and cdet benches
+     - closed by the channel sizing (outcome table below). The first cell rang with Q of 3.5 to 6.7 with every bias at AC ground; then the impulse and cdet benches
    * - C2
      - The 50 uA follower gains only 0.27 to 0.37 into Rf1 || Rs2, so the drain swings 201 to 245 mV at -150 fC and the follower gain moves with the pulse. Linearity reaches 5.7% at tt_27 and 18.9% at sf_85.
      - binding row (linearity)
      - Size the follower for the peak load current and plan the drain window on the real swing. No single change tried closed the row.
-     - miss:fbcell_follower_drive; linearity bench
+     - miss:channel_linearity (outcome table below); then the linearity bench
    * - C3
      - As stage 2 the same cell does not bias. The drain sits at 1.09 to 1.19 V, leaving the load 7 to 110 mV, at most corners.
      - binding rows
@@ -184,7 +184,7 @@ The stage-1 cell that fixes S1 (cascode, shift at the follower gate, PTAT shift 
      - The shift sink's noise current flows through 44.3 kohm into the follower gate. Stage 1 alone reaches 3540 e- at tt_27 and 4055 e- at sf_85, 1960 e- of it from the sink.
      - binding row (ENC)
      - A larger bypass (about 1 pF brings tt_27 to 2584 e-) and a filtered vbs in every channel, traded against area.
-     - miss:fbcell_shift_noise. Model figure: the shift sink's term, 2219 to 3804 e- at 15 pF over the corners, is within 1% of ngspice .noise in output rms at tt_27 (247.7 against 249.4 uV); then the noise bench
+     - closed by the channel sizing (outcome table below); then the noise bench
    * - C6
      - ngspice gives the res_xhigh_po body no thermal noise: 1.50 nV/rtHz for 4.5 kohm against 8.64 nV/rtHz from 4kTR.
      - sign-off (ENC read low)
@@ -194,7 +194,7 @@ The stage-1 cell that fixes S1 (cascode, shift at the follower gate, PTAT shift 
      - With the cascoded cell in all three stages, both offsets and four bias references, the supply current is about 871 uA at tt and 1.02 to 1.07 mA at ff_85.
      - binding row (supply current)
      - Scale stages 2 and 3, bring reference branches to a few uA and share the vbc and vbs generators.
-     - miss:supply_current_silicon_85c; op bench at ff_85
+     - closed by the channel sizing (outcome table below); then the op bench at ff_85
    * - C8
      - The device area leaves no margin in the 10000 um2 channel.
      - binding row (area)
@@ -210,3 +210,114 @@ The stage-1 cell that fixes S1 (cascode, shift at the follower gate, PTAT shift 
      - sign-off at release
      - None, because the design is not weakened. R7 stands with its sense reversed.
      - build:fault:halved_input_width, then a listed miss with this figure
+
+Review of the channel sizing
+----------------------------
+
+The sized channel (Miller capacitors in all three stages, Rf1 of 9 kohm, stage 2 at a gain near -4 without cascode or shift, stage 3 with a 5 kohm shift, offsets of 0.2 V, the PTAT bias cell with its Vgs-multiplier vbc and the bias filters) was reviewed by a reviewer who had no part in it, with ngspice runs of the built schematic at the 15 locked corners: the DC table and supply ramps, impulse sweeps of seven charges logging every device's Vds over Vdsat, closed-loop AC of each stage, noise with the xhigh_po body stand-ins, silicon resistances and both planted faults. The figures below are the reviewer's; the channel analysis (Channel figures) repeats the binding ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D1
+     - Linearity over -5 to -150 fC misses 3% at seven corners: 7.75% at fs_m40, 7.19% at ss_ll_m40, down to 3.77% at sf_m40. At fs_m40 the stage-1 load keeps only 89 mV over Vdsat at the top of the pulse and the stage-3 load ends 8 mV under it.
+     - binding row (linearity)
+     - The stage-3 follower was widened (30 um), which brings fs_m40 to 6.64%. Lowering the stage-1 shift further fixed the cold corners but cost the fbcell_loop bench its A1 at sf_85 (33.9), so it was not kept. The row stays open with its best figure.
+     - miss:channel_linearity; the linearity bench
+   * - D2
+     - Shorting half of Rf1 takes the gain to 0.70 of nominal, not 0.63. It stays above 1.4 mV/fC at tt_27 (1.446) and at every -40 C corner, and falls under it only at 85 C (1.216 at ff_hh_85_1v14).
+     - sign-off
+     - The fault's sign-off run must hold the 85 C corners. The plan's figure of 0.63 is corrected here.
+     - channel analysis, planted faults (1.407 at tt_27, 1.172 at ff_hh_85_1v14); build:fault:shorted_feedback_segments
+   * - D3
+     - Halving the stage-1 input width makes the rise faster at every corner (8.37 to 8.17 ns at ss_hh_85), so it cannot break the rise row. On the halved copy plain Newton at tt_m40 found a point with the output at 13.2 V, whose gain of 0.077 would have counted as a catch.
+     - sign-off at release
+     - None to the design. The fault is a listed miss, and an operating point outside the rails is never taken (D4).
+     - miss:halved_input_width_fault
+   * - D4
+     - No single way to the operating point is right at every corner: source stepping put 4.65 mA and a node at 76 V at ff_85, gmin stepping 4.70 mA at tt_m40, plain Newton fails on the halved copy.
+     - sign-off
+     - The DC table tries source stepping, gmin stepping and plain Newton in turn and takes the first solution inside the rails with under 2 mA; the pulse, noise and supply decks start from a nodeset of every node of that point. The benches of the channel need the same care.
+     - carrel.analysis.dc (tests/test_dc.py); the op bench
+   * - D5
+     - The signed-off fbcell_loop rows no longer describe the channel's bias: the bench's stand-in vbc gives the input device 305 to 322 mV, the channel's Vgs multiplier 185 to 224 mV.
+     - sign-off
+     - The bench is to take its bias from preamp_bias. Until then its rows judge the cell with the bench's bias only.
+     - miss:fbcell_bench_bias
+   * - D6
+     - doc/channel.md and one pending row quoted the figures of the first channel sizes.
+     - documents
+     - Both now quote the channel analysis of this sizing.
+     - doc/channel.md
+
+The reviewer's cases that did not fail: rise 5.43 to 8.37 ns, gain 1.753 to 2.311 mV/fC (1.661 to 2.348 with silicon resistances), supply 0.957 to 0.995 mA at 85 C with silicon resistances, ENC 2351 to 2966 e- (the channel analysis, with its finer grid, finds 2382 to 3061 e-), closed-loop peaking at most 1.030 in stage 1, 1.000 in stage 2 and 1.005 in stage 3 into 1 pF, start-up from ramps of 100 ns, 10 us and 2 ms, and the output within -6 to +16 mV of the stage-3 input.
+
+Outcome of the earlier cases
+----------------------------
+
+Each case of the reviews above against the sized channel. The figures are from the channel analysis (the DC table, Channel figures, the silicon resistances and the planted faults) of the run named in its header, and the fbcell rows from this landing's preamp sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 74
+
+   * - case
+     - outcome
+     - figure
+   * - S2
+     - closed
+     - Supply current at 85 C with every xhigh_po body at its silicon value: 0.977 (tt_85), 0.994 (ff_85) and 0.996 mA (fs_85), under 1.0 mA with 0.4% to spare. The offsets are 8.6 and 23 uA. The target of 0.90 mA on silicon is not reached.
+   * - L1
+     - closed
+     - fbcell_loaded_gain 43.1 or more under RC extraction at every corner.
+   * - L2
+     - closed
+     - 0.710 mA at tt_27, 0.858 mA at the worst corner (fs_85) in simulation.
+   * - L3
+     - closed in DC, open in linearity
+     - No shift in stage 2, 20 to 32 mV in stage 3 (DC table). The channel's linearity is still 0.8 to 6.64% (D1).
+   * - L4
+     - closed
+     - The stage-1 shift sink holds 691 e- of 2977 e- at the noisiest corner, behind a 20 by 20 um bypass and a filtered vbs.
+   * - L5
+     - closed
+     - Undershoot at the output 0.2 to 4.6% with 1 pF, closed-loop peaking of stage 3 at most 1.005 (review of the channel sizing).
+   * - L6
+     - closed
+     - Rf2 / Rs2 = 4.5 set on the simulated chain; gain 1.693 to 2.249 mV/fC.
+   * - C1
+     - closed
+     - Cm1 12 by 12 um with vbc filtered: Q of the stage-1 loop 0.9 to 1.1 with every bias at AC ground; the channel's gain moves 8.6 to 13.2% from 5 to 15 pF (stretch row 15%).
+   * - C2
+     - open
+     - The stage-1 follower drives 6 kohm now, but linearity misses at nine corners (D1).
+   * - C3
+     - closed
+     - Stage 2 without cascode keeps its load and input device in saturation at every corner (DC table).
+   * - C4
+     - open
+     - At fs_m40 the stage-3 load nears its Vdsat at the top of a -150 fC pulse (D1).
+   * - C5
+     - closed
+     - As L4.
+   * - C6
+     - open
+     - The analysis adds the body stand-ins; the noise bench does not exist yet.
+   * - C7
+     - closed
+     - As L2 and S2.
+   * - C8
+     - open
+     - The device boxes of the sizing add to 7284 um2, and with the drawn stage-1 cell's allowance (2.815) the channel would be about 20500 um2. The stage-1 cell with its larger capacitors measures 12825 um2.
+   * - C9
+     - closed
+     - The supply ramp reaches the operating point at every corner; without the start-up switch the core stays off (tests/test_dc.py).
+   * - C10
+     - open
+     - Halving the input width gives 6.72 against 6.79 ns at tt_27 and 8.19 against 8.33 ns at ss_hh_85 (D3).

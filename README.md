@@ -10,7 +10,8 @@ Every layout and netlist is generated from Python. Nothing drawn by hand is comm
 make          # creates .venv from pyproject.toml when it is missing, then builds every netlist and layout into build/,
               # the three stage forms of the gain cell, the bias cell and the channel included
 make test     # unit tests, then signoff run on signoff/primitives.toml and signoff/preamp.toml
-make analysis # regenerates the gm/ID tables, the stage-1 analysis, the channel's DC table and doc/analysis.md (about 3 min on 8 cores)
+make analysis # rewrites designs/preamp/sizing.toml from carrel/analysis/sizing.py, then regenerates the gm/ID tables,
+              # the stage-1 analysis, the channel's DC table and figures, and doc/analysis.md (about 7 min on 8 cores)
 ```
 
 `make test` runs every step even when one fails, and fails when any of them does. CI runs `.ci/run`, which checks the tools, runs both commands, prints `signoff/pending` and prints the minutes each phase took.
@@ -37,8 +38,8 @@ The Python packages are pinned in `pyproject.toml` and all come from PyPI: laygo
 | `carrel/tech` | GDS layer map and the design rules that the generators draw to, each with its kit name and the kit file it was read from |
 | `carrel/devices` | base devices drawn with klayout.db (nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, res_xhigh_po, substrate and n-well taps), their test cells, and the routing helpers |
 | `carrel/netlist` | Jinja2 netlist templates of the gain cell (all three stage forms), the bias cell and the channel, and the checks of the sizing file |
-| `carrel/analysis` | gm/ID tables from ngspice sweeps, the small-signal model of the gain cell in sympy, the channel's transfer function in lcapy, the hand noise formula, and their checks against ngspice |
-| `designs/preamp` | sizing file and layout generator of the channel's cells |
+| `carrel/analysis` | gm/ID tables from ngspice sweeps, the small-signal model of the gain cell in sympy, the channel's transfer function in lcapy, the hand noise formula and their checks against ngspice, the channel's sizing, DC table, pulses and noise, the drawn area of a sizing, and the xhigh_po resistors at their silicon values |
+| `designs/preamp` | sizing file (written by `carrel/analysis/sizing.py`) and layout generator of the channel's cells |
 | `benches` | ngspice decks that `signoff` runs on the extracted netlists |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
 | `tests` | unit tests; `tests/cases` holds inputs the project writes, `tests/fixtures` files taken from elsewhere |

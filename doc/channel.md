@@ -26,17 +26,17 @@ All three stages are renders of one template, `carrel/netlist/fbcell.spice.j2`. 
 
 Stage 1 renders to the signed-off `fbcell` line for line, so the channel carries the same cell that `signoff/preamp.toml` judges. Stage 2 is `fbcell_stage2` and stage 3 `fbcell_stage3`. Every size comes from `carrel/analysis/sizing.py`, which writes `designs/preamp/sizing.toml` with the reason for each value.
 
-The Miller capacitors set the pulse shape. Cm1 makes the stage-1 loop's pole independent of A1 and holds down the input step of a large charge, which the weak-inversion input device would otherwise turn into a gain that grows with the charge. Cm2 sets the stage-2 pole, and with it a rise time near 7 ns, slow enough to keep the input device's series noise in the specification's budget. Stage 2 runs at a gain of about -4.5 and stage 3 at -1.
+The Miller capacitors set the pulse shape. Cm1 makes the stage-1 loop's pole independent of A1 and holds down the input step of a large charge, which the weak-inversion input device would otherwise turn into a gain that grows with the charge. Cm2 sets the stage-2 pole, and with it a rise time near 7 ns, slow enough to keep the input device's series noise in the specification's budget. Rf2 / Rs2 is 4.5, which stage 2's finite loop gain brings to about -3.5 to -3.9 (closed-loop AC in the review of the channel sizing), and stage 3 runs at -1.
 
-Stages 2 and 3 have no cascode, because with the stage-1 level plan their loads had no headroom (review case C3). Stage 2 has no shift either. Its output stands about 0.3 V above its input and swings down, and its drain sits at 0.73 to 0.96 V, so the input device keeps more than 0.4 V at the bottom of a 300 mV swing. Stage 3 keeps a shift of 39 to 65 mV, enough to hold its input device 248 mV at sf_85 without pushing its drain into the load at fs_m40.
+Stages 2 and 3 have no cascode, because with the stage-1 level plan their loads had no headroom (review case C3). Stage 2 has no shift either. Its output stands 133 to 235 mV above its input and swings down, and its drain sits at 0.65 to 0.89 V, so the input device keeps more than 0.3 V at the bottom of a 350 mV swing. Stage 3 keeps a shift of 20 to 32 mV, which holds its input device 177 mV at sf_85, 115 mV over its Vdsat.
 
-The stage-2 and stage-3 input devices run at 1.25 times the stage-1 input's current density. At equal density the stage-2 input sat 8 mV under stage 1's, since its drain stands 0.4 V higher and the short device's threshold falls with Vds. Rf2 / Rs2 took that to 47 mV at the stage-2 output. With the denser stage 2 the stage-1 output stands -2 to +5 mV from the stage-2 input over the corners.
+The stage-2 and stage-3 input devices run at 1.25 times the stage-1 input's current density. At equal density the stage-2 input sat 8 mV under stage 1's, since its drain stands 0.4 V higher and the short device's threshold falls with Vds. Rf2 / Rs2 took that to 47 mV at the stage-2 output. With the denser stage 2 the stage-1 output stands -1 to +4 mV from the stage-2 input over the corners.
 
 ## Bias cell
 
 `preamp_bias` is a subcircuit of its own, so that the four-channel array can share one.
 
-- **Core.** A beta multiplier: a diode-connected nfet and one eight times wider with an xhigh_po resistor in its source, closed by a pair of equal pfets. The wide device runs in weak inversion, so the resistor holds a voltage proportional to absolute temperature (59 to 88 mV over the locked corners in a DC run of these sizes) and the core current is that voltage over an xhigh_po resistor, 4.33 uA at tt_27.
+- **Core.** A beta multiplier: a diode-connected nfet and one eight times wider with an xhigh_po resistor in its source, closed by a pair of equal pfets. The wide device runs in weak inversion, so the resistor holds a voltage proportional to absolute temperature (59 to 88 mV over the locked corners in a DC run of the first channel sizes, whose core was the same) and the core current is that voltage over an xhigh_po resistor, 4.33 uA at tt_27.
 - **vbp** is the core's own pfet diode. Each load finger is one core finger, so stage 1 (80 fingers) carries 80 times the core current.
 - **Branches.** Three pfets of one core finger each feed the diodes of vbn (follower sinks), vbs (shift sinks) and vbo (offset sinks), and one of two fingers feeds the vbc multiplier.
 - **vbc** comes from a Vgs multiplier on a replica of the stage-1 cascode: two resistors of one kind hold vbc at 1.5 times the replica's Vgs. The input device's Vds is then about half a Vgs, which falls when hot, where the cascode needs the room, and does not move with the resistor corner.
@@ -47,18 +47,25 @@ vbp, vbs and vbc are filtered in the channel by 500 kohm of xhigh_po each. vbp i
 
 ## Operating point
 
-The DC table in `doc/analysis.md` (Channel operating point) gives every node, device and branch of this netlist at the 15 locked corners, and its start-up from a supply ramp. From that table:
+The DC table in `doc/analysis.md` (Channel operating point) gives every node, device and branch of this netlist at the 15 locked corners, and its start-up from a supply ramp. The pulses, noise, silicon resistances, planted faults and area follow it there (Channel figures). From those tables:
 
-| figure | range over the corners |
-|---|---|
-| stage inputs | 0.403 to 0.561 V |
-| output less the stage-3 input | -7 to +35 mV |
-| input device Vds over its Vdsat | 173 mV or more (stage 1 at sf_m40) |
-| stage-3 load Vsd, quiescent | 502 mV or more (fs_m40), before the output swing, which moves the drain by 300 mV or more |
-| supply current | 0.657 to 1.024 mA |
+| figure | range over the corners | limit or target |
+|---|---|---|
+| stage inputs | 0.406 to 0.561 V | |
+| output less the stage-3 input | -3 to +16 mV | |
+| input device Vds over its Vdsat | 115 mV or more (stage 3 at sf_85) | 100 mV |
+| stage-1 input device Vds | 185 to 224 mV | |
+| cascode Vds | 212 mV or more (sf_85) | |
+| supply current | 0.558 to 0.858 mA, 0.710 mA at tt_27 | 0.72 mA at tt_27, 0.90 mA |
+| supply current at 85 C, silicon resistances | 0.977 to 0.996 mA | 1.0 mA |
+| charge gain | 1.693 to 2.249 mV/fC | 1.6 to 2.4 mV/fC |
+| 10-90% rise | 5.40 to 8.33 ns | 8 ns |
+| ENC at 15 pF | 2382 to 3061 e- | 2600 e-, limit 3000 e- |
+| linearity, -5 to -150 fC | 0.80 to 6.64% | 3% |
+| gain change 5 to 15 pF | 8.6 to 13.2% | 15% (stretch) |
 
-The supply current is over the specification's 1.0 mA at tt_85, ff_85 and fs_85, because every current is PTAT and rises about 19% from 27 to 85 C. The plan's 0.72 mA at tt_27 is the channel sizing's target; these first sizes draw 0.845 mA there, 110 uA of it in the two offsets.
+Rise, gain and supply current meet the specification at every corner, and the rise misses its 8 ns target at ss_hh_85 and ff_hh_85_1v14. ENC is over the limit by up to 2% at four hot corners, and linearity misses at nine corners, worst at -40 C. Both stand in `signoff/pending` with the attempts that were made. The trade between them runs through Cm1: a larger Cm1 holds the input step of a large charge and improves linearity, and costs ENC because the gain falls faster than the noise.
 
-The operating point is solved with gmin stepping first (`.option noopiter`). Plain Newton from zero converged at tt_m40 and ss_85 to a solution with the stage inputs at 7 and 10 V, which no circuit on a 1.2 V supply can reach. Every bench that asks for this channel's operating point needs the same option.
+Every operating point of the analysis is taken only when it lies inside the rails. The DC table tries source stepping, gmin stepping and plain Newton in turn (`carrel/analysis/dc.py`), because each of them landed at some corner and sizing on a solution with nodes at several volts, and the pulse, noise and supply decks start from a nodeset of every node of that point. Every bench that asks for this channel's operating point needs the same care.
 
-Without its start-up switch the core stays off through the supply ramp at 11 of the 15 corners, and the channel then rests with no load current. Leakage starts it at tt_85, ff_85, fs_85 and ff_hh_85_1v14. The operating point finds the running state at every corner even without the switch, so only the ramp shows the fault. A test keeps the tt_27 case (`tests/test_dc.py`). These runs were made on a copy of the built netlist with the switch line removed, outside the analysis.
+Without its start-up switch the core stays off through the supply ramp at 11 of the 15 corners, and the channel then rests with no load current. Leakage starts it at tt_85, ff_85, fs_85 and ff_hh_85_1v14. The operating point finds the running state at every corner even without the switch, so only the ramp shows the fault. A test keeps the tt_27 case (`tests/test_dc.py`). These runs were made on a copy of the first channel sizes with the switch line removed, outside the analysis; the test repeats the tt_27 case on every build.

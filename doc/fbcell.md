@@ -23,33 +23,34 @@ The cascode is there because the input device's gm/gds at L = 0.35 um is only 45
 
 ## Sizes
 
-Sizes live in `designs/preamp/sizing.toml`, which both the netlist template and the layout generator read. The values below are first guesses from the circuit study of case S1. The channel analysis sizes every one of them again.
+Sizes live in `designs/preamp/sizing.toml`, which both the netlist template and the layout generator read. `carrel/analysis/sizing.py` writes it from the choices of the channel sizing, each with its reason (the channel's note).
 
-| device | kit cell | size | operating point at tt |
+| device | kit cell | size | operating point at tt_27 |
 |---|---|---|---|
-| input | nfet_01v8_lvt | W 1500 um, L 0.35 um, 300 fingers | about 325 uA |
+| input | nfet_01v8_lvt | W 1500 um, L 0.35 um, 300 fingers | about 345 uA |
 | cascode | nfet_01v8_lvt | W 750 um, L 0.35 um, 150 fingers | |
 | load | pfet_01v8_lvt | W 800 um, L 2 um, 80 fingers | |
-| shift | res_xhigh_po_0p69 | two segments of 7.02 um, 44.3 kohm | |
-| bypass | cap_mim_m3_1 | 5 by 5 um, about 53 fF | |
-| shift sink | nfet_01v8_lvt | W 5 um, L 1 um | 3.6 to 6 uA, PTAT |
-| follower | nfet_03v3_nvt | W 10 um, L 0.5 um | about 50 uA |
+| shift | res_xhigh_po_0p69 | two segments, 31 kohm | |
+| bypass | cap_mim_m3_1 | 20 by 20 um, about 0.8 pF | |
+| shift sink | nfet_01v8_lvt | W 5 um, L 1 um | about 5 uA, PTAT |
+| follower | nfet_03v3_nvt | W 10 um, L 0.5 um | about 55 uA |
 | follower sink | nfet_01v8_lvt | W 50 um, L 1 um, 10 fingers | |
-| Rf | res_xhigh_po_1p41 | four segments of 0.73 um, 4.5 kohm | |
+| Rf1 | res_xhigh_po_1p41 | four segments, 9 kohm | |
+| Cm1 | cap_mim_m3_1 | 12 by 12 um, from the input to the cascode drain | |
 
 Rf and the shift resistor are netlisted as their segments in series, as drawn, so the schematic carries the head resistance of every segment.
 
 ## Results
 
-The bench `benches/fbcell_loop.sp` loads the cell with Rf and a 1 kohm stage-2 input resistor held at the input's DC level, and measures the loaded open-loop gain at 100 kHz with an AC current into `in`. Its bias is ideal sources into diode-connected kit devices, which stand in for the bias cell. The figures below come from `signoff run signoff/preamp.toml` on the RC-extracted layout (`parasitics = "rc"`) at all 15 locked corners, in the `.ci/run` of commit dccdcfd on a clean clone.
+The bench `benches/fbcell_loop.sp` loads the cell with Rf1 and the 6 kohm stage-2 input resistor Rs2 held at the input's DC level, and measures the loaded open-loop gain at 100 kHz with an AC current into `in`. Its bias is ideal sources into diode-connected kit devices, which stand in for the bias cell. Its operating point is found by source stepping, because plain Newton put 1.9 mA in the cascode at ff_hh_85_1v14. The figures below come from `signoff run signoff/preamp.toml` on the RC-extracted layout (`parasitics = "rc"`) at all 15 locked corners, in the `.ci/run` of this landing on a clean clone. The bench's cascode bias is a fixed 0.38 V drop, not the channel's Vgs multiplier, so the input device's Vds row describes the cell in this bench only (`miss:fbcell_bench_bias`).
 
 | row | limit | worst | corner | range |
 |---|---|---|---|---|
-| loaded A1 | at least 40 | 42.5 | sf_85 | 42.5 to 76.6 |
-| input device Vds | at least 300 mV | 309.9 mV | ff_hh_85_1v14 | 309.9 to 327.3 mV |
-| load Vsd at the top of a 140 mV drain swing | at least 200 mV | 266.9 mV | fs_m40 | 266.9 to 636.1 mV |
+| loaded A1 | at least 40 | 43.1 | sf_85 | 43.1 to 161.9 |
+| input device Vds | at least 300 mV | 302.6 mV | sf_85 | 302.6 to 326.2 mV |
+| load Vsd at the top of a 140 mV drain swing | at least 200 mV | 313.5 mV | fs_m40 | 313.5 to 708.2 mV |
 
-Wire resistance costs a quarter of A1. With capacitance-only extraction (CI run of commit 0b69682) the same rows gave A1 of 57.0 to 110.1, Vds of 310.2 to 327.2 mV and Vsd of 258.3 to 624.6 mV. The loss is largest at -40 C (A1 falls to 0.68 of its capacitance-only figure at ff_ll_m40) and least at 85 C (0.79 at fs_85), the way source degeneration by a fixed wire resistance would scale with the input device's gm. We have not isolated the cause beyond that comparison of the two runs. The channel's sizing has to keep A1 with margin under RC extraction, and the input device's source wiring is to be drawn for a few ohms.
+Wire resistance costs A1. For the first cell (Rf1 of 4.5 kohm, Rs2 of 1 kohm, no Cm1) RC extraction gave 42.5 to 76.6, and capacitance-only extraction (CI run of commit 0b69682) A1 of 57.0 to 110.1, Vds of 310.2 to 327.2 mV and Vsd of 258.3 to 624.6 mV. The loss is largest at -40 C (A1 falls to 0.68 of its capacitance-only figure at ff_ll_m40) and least at 85 C (0.79 at fs_85), the way source degeneration by a fixed wire resistance would scale with the input device's gm. We have not isolated the cause beyond that comparison of the two runs. The channel's sizing has to keep A1 with margin under RC extraction, and the input device's source wiring is to be drawn for a few ohms.
 
 The Vsd row subtracts the 140 mV swing from the quiescent figure, so it does not show the fall of A1 at the top of the swing. The circuit study found A1 down to 31.7 there at fs -40 C, which the linearity bench of the channel will judge.
 
@@ -60,9 +61,9 @@ The layout is placed with klayout.db from the same sizing file. Devices are arra
 - The input device and the cascode share one substrate tap ring. Each is split over two columns with a tap strip between them, so that no diffusion lies more than 15 um from a tap (Magic's LU.2 and LU.3).
 - The load sits in its own n-well with an n-tap ring and a middle strip.
 - The follower and both sinks share a second substrate ring. The native follower keeps 1 um more from its neighbours for its thick-oxide layers.
-- The resistors and the MIM capacitor stand to the right, each terminal brought to met4 where it lies.
+- The resistors and both MIM capacitors (bypass and Cm1) stand to the right, each terminal brought to met4 where it lies.
 
-The cell passes the kit's DRC in KLayout and Magic, LVS and extraction. It measures 10662 um2, more than the whole channel's 10000 um2 limit. The load (1824 um2 of diffusion at L = 2 um) and the input pair dominate, and the sizing of the channel has to bring the three stages, the bias and the test capacitor inside the limit.
+The cell passes the kit's DRC in KLayout and Magic, LVS and extraction. It measures 12825 um2 (10662 um2 before the bypass grew to 20 by 20 um and Cm1 was added), more than the whole channel's 10000 um2 limit. The load (1853 um2 of drawn diffusion at L = 2 um) and the input pair dominate. The MIM capacitors sit on met3 and met4 and could stand over the devices, which this placement does not do yet (`miss:channel_area`).
 
 ## Rules for the bias cell
 
