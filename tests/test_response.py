@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from carrel.analysis import report, response
+from carrel.analysis import response
 from carrel.analysis.response import Pulse, ResponseError, linearity, read_pulses, source_of
 
 
@@ -93,17 +93,6 @@ def test_odd_rf1_fails(tmp_path):
     netlist.write_text(".subckt fbcell in out\nXRFEEDBACK0 a b vss res l=1\n.ends fbcell\n")
     with pytest.raises(ResponseError, match="do not halve"):
         response.shorted_feedback(netlist, tmp_path / "out")
-
-
-@pytest.mark.parametrize("values", [(1.0, 3.0, 2.0), (3.0, 1.0, 2.0), (2.0, 1.0, 3.0)])
-def test_worst_finds_both_ends_in_any_order(values):
-    assert report.worst(list(values), lambda value: value) == 3.0
-    assert report.worst(list(values), lambda value: value, largest=False) == 1.0
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(ValueError):
-        report.worst([], lambda value: value)
 
 
 # NGSPICE

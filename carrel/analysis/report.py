@@ -147,26 +147,15 @@ SILICON_CORNERS = ("tt_m40", "tt_85", "ff_85", "fs_85")
 BUDGET_SOURCES = 10
 
 
-def worst(items, value, largest=True):
-    """The item with the greatest (or least) value; ties go to the earlier item."""
-    if not items:
-        raise ValueError("no items to choose from")
-    best = items[0]
-    for item in items[1:]:
-        if (value(item) > value(best)) if largest else (value(item) < value(best)):
-            best = item
-    return best
-
-
 def channel_study(folder, workers, nodesets, netlist=dc.NETLIST, sizing_path=SIZING_PATH):
     """Pulses, noise, supply with silicon resistances, area and the planted faults of the sized channel."""
     folder = Path(folder)
     results = response.figures(folder / "figures", netlist, workers=workers, nodesets=nodesets)
     small = response.small_detector(folder / "small_detector", netlist, workers=workers, progress=None,
                                     nodesets=nodesets)
-    noisiest = worst(results, lambda item: item.enc)
+    noisiest = dc.least(results, lambda item: -item.enc)
     budget = sorted(noisiest.sources.items(), key=lambda pair: (-pair[1], pair[0]))[:BUDGET_SOURCES]
-    hungriest = worst(results, lambda item: item.supply)
+    hungriest = dc.least(results, lambda item: -item.supply)
 
     kits, supplies = {}, []
     for name in SILICON_CORNERS:
@@ -178,8 +167,8 @@ def channel_study(folder, workers, nodesets, netlist=dc.NETLIST, sizing_path=SIZ
                          "silicon": silicon.supply_current(netlist, corner, folder / "silicon" / name / "scaled",
                                                            silicon=True, kit=kits[name], nodeset=nodesets[name])})
 
-    slowest = worst(results, lambda item: item.pulse().rise)
-    weakest = worst(results, lambda item: item.pulse().gain, largest=False)
+    slowest = dc.least(results, lambda item: -item.pulse().rise)
+    weakest = dc.least(results, lambda item: item.pulse().gain)
     halved = response.halved_input(sizing_path, folder / "faults")
     shorted = response.shorted_feedback(netlist, folder / "faults")
     cases = [(label, path, name) for label, path in (("design", netlist), ("halved input", halved),
