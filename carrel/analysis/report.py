@@ -153,6 +153,8 @@ def channel_study(folder, workers, nodesets, netlist=dc.NETLIST, sizing_path=SIZ
     results = response.figures(folder / "figures", netlist, workers=workers, nodesets=nodesets)
     small = response.small_detector(folder / "small_detector", netlist, workers=workers, progress=None,
                                     nodesets=nodesets)
+    transimpedance = response.transimpedance(folder / "transimpedance", netlist, workers, progress=None,
+                                             nodesets=nodesets)
     noisiest = dc.least(results, lambda item: -item.enc)
     budget = sorted(noisiest.sources.items(), key=lambda pair: (-pair[1], pair[0]))[:BUDGET_SOURCES]
     hungriest = dc.least(results, lambda item: -item.supply)
@@ -177,7 +179,8 @@ def channel_study(folder, workers, nodesets, netlist=dc.NETLIST, sizing_path=SIZ
     faults = response.fault_figures(folder / "faults", cases, workers, progress=None, nodesets=nodesets)
 
     table = area.channel_table(load_sizing(sizing_path), str(sizing_path))
-    return {"figures": results, "small": small, "noisiest": noisiest, "budget": budget, "hungriest": hungriest,
+    return {"figures": results, "small": small, "transimpedance": transimpedance, "ac_band": response.AC_BAND,
+            "pole_ceiling": response.POLE_CEILING, "noisiest": noisiest, "budget": budget, "hungriest": hungriest,
             "silicon_supplies": silicon_rows(supplies), "faults": faults,
             "fault_corners": list(dict.fromkeys(("tt_27", slowest.corner, weakest.corner))),
             "area_table": area.markdown(table), "area": table}

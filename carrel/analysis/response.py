@@ -244,3 +244,48 @@ def fault_figures(folder, cases, workers=8, progress=print, nodesets=None):
             for label, netlist, name in cases}
     found = spice.run_many(jobs, Path(folder) / "runs", workers, progress)
     return {(label, name): read_pulses(found[f"{label} {name}"], (CHARGE,), name)[0] for label, _, name in cases}
+
+
+# POLES
+
+AC_BAND = (1e6, 3e8)
+AC_POINTS = 40                          # per decade
+POLE_CEILING = 2e8                      # Hz, poles listed
+
+
+@dataclass
+class Transimpedance:
+    corner: str
+    low: float                          # ohm, |v(out) / i(in)| at the band's low end
+    poles: list                         # (frequency in Hz, Q), slowest first
+    misfit: float
+    order: int
+
+
+def ac_deck(corner, netlist_path, nodeset=""):
+    low, high = AC_BAND
+    return "\n".join(["preamp_channel transimpedance", corners.header(corner).rstrip(),
+                      bench(netlist_path, nodeset).rstrip(), ".control",
+                      f"ac dec {AC_POINTS} {low:g} {high:g}",
+                      "let real_part = real(v(out))", "let imaginary_part = imag(v(out))",
+                      "wrdata transimpedance.txt real_part imaginary_part", ".endc", ".end"]) + "\n"
+
+
+def transimpedance(folder, netlist_path=dc.NETLIST, workers=8, progress=print, nodesets=None):
+    """Poles of v(out) / i(in) with 15 pF and 1 pF, from a rational fit of an AC run at every corner."""
+    from carrel.analysis import checks, poles
+    nodesets = nodesets or {}
+    chosen = corners.locked_corners()
+    jobs = {corner.name: (ac_deck(corner, netlist_path, nodesets.get(corner.name, "")), ()) for corner in chosen}
+    root = Path(folder)
+    spice.run_many(jobs, root, workers, progress, keep_logs=True)
+    found = []
+    for corner in chosen:
+        frequencies, response = checks.read_ac(spice.job_folder(root, corner.name) / "transimpedance.txt")
+        fitted, misfit, order = checks.settled_fit(frequencies, response, 4)
+        listed = sorted((poles.describe(pole / (2 * math.pi)) for pole in fitted.poles()
+                         if pole.imag >= 0 and pole.real < 0
+                         and 2 * math.pi * AC_BAND[0] <= abs(pole) < 2 * math.pi * POLE_CEILING),
+                        key=lambda pair: pair[0])
+        found.append(Transimpedance(corner.name, abs(response[0]), listed, misfit, order))
+    return found
