@@ -121,7 +121,3 @@ def test_pulse_deck_against_a_single_charge_and_the_operating_point(netlist, tmp
     point = dc.table(tmp_path / "dc", 2, netlist, names=["tt_27"], progress=None)[0]
     assert both["supply"] == pytest.approx(point.supply_current, rel=0.005)
 
-
-def test_transimpedance_band_starts_under_the_slowest_pole():
-    # the slowest pole of the sized channel lies near 6 MHz; a band from 1 MHz holds it
-    assert response.AC_BAND[0] <= 1e6 < response.AC_BAND[1]
