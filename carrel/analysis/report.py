@@ -147,9 +147,12 @@ SILICON_CORNERS = ("tt_m40", "tt_85", "ff_85", "fs_85")
 BUDGET_SOURCES = 10
 
 
-def channel_study(folder, workers, nodesets, netlist=dc.NETLIST, sizing_path=SIZING_PATH):
-    """Pulses, noise, supply with silicon resistances, area and the planted faults of the sized channel."""
+def channel_study(folder, workers, points, netlist=dc.NETLIST, sizing_path=SIZING_PATH):
+    """Pulses, noise, supply with silicon resistances, area and the planted faults of the sized channel,
+    each deck steered to the DC table's operating point of its corner."""
     folder = Path(folder)
+    points = {point.corner: point for point in points}
+    nodesets = {name: point.nodeset() for name, point in points.items()}
     results = response.figures(folder / "figures", netlist, workers=workers, nodesets=nodesets)
     small = response.small_detector(folder / "small_detector", netlist, workers=workers, progress=None,
                                     nodesets=nodesets)
@@ -163,9 +166,7 @@ def channel_study(folder, workers, nodesets, netlist=dc.NETLIST, sizing_path=SIZ
     for name in SILICON_CORNERS:
         corner = corners.corner(name)
         kits[name] = silicon.read_kit(corner, folder / "silicon" / name / "kit")
-        supplies.append({"corner": name,
-                         "kit": silicon.supply_current(netlist, corner, folder / "silicon" / name / "plain",
-                                                       nodeset=nodesets[name]),
+        supplies.append({"corner": name, "kit": points[name].supply_current,
                          "silicon": silicon.supply_current(netlist, corner, folder / "silicon" / name / "scaled",
                                                            silicon=True, kit=kits[name], nodeset=nodesets[name])})
 
@@ -173,16 +174,17 @@ def channel_study(folder, workers, nodesets, netlist=dc.NETLIST, sizing_path=SIZ
     weakest = dc.least(results, lambda item: item.pulse().gain)
     halved = response.halved_input(sizing_path, folder / "faults")
     shorted = response.shorted_feedback(netlist, folder / "faults")
+    fault_corners = list(dict.fromkeys(("tt_27", slowest.corner, weakest.corner)))
     cases = [(label, path, name) for label, path in (("design", netlist), ("halved input", halved),
                                                      ("shorted Rf1", shorted))
-             for name in dict.fromkeys(("tt_27", slowest.corner, weakest.corner))]
+             for name in fault_corners]
     faults = response.fault_figures(folder / "faults", cases, workers, progress=None, nodesets=nodesets)
 
     table = area.channel_table(load_sizing(sizing_path), str(sizing_path))
     return {"figures": results, "small": small, "transimpedance": transimpedance, "ac_band": response.AC_BAND,
             "pole_ceiling": response.POLE_CEILING, "noisiest": noisiest, "budget": budget, "hungriest": hungriest,
             "silicon_supplies": silicon_rows(supplies), "faults": faults,
-            "fault_corners": list(dict.fromkeys(("tt_27", slowest.corner, weakest.corner))),
+            "fault_corners": fault_corners,
             "area_table": area.markdown(table), "area": table}
 
 
@@ -229,7 +231,7 @@ def main(argv=None):
     results = stage_one(folder / "stage1", arguments.workers)
     rows, fit, measurement, noise_table = model_checks(folder / "checks")
     channel = dc.table(folder / "channel", arguments.workers)
-    study = channel_study(folder / "study", arguments.workers, {point.corner: point.nodeset() for point in channel})
+    study = channel_study(folder / "study", arguments.workers, channel)
     minutes = (time.time() - start) / 60
     qualities = [max(poles.describe(pole)[1] for pole in item.loops[DETECTORS[-1]].poles) for item in results["ideal"]]
     changes = [100 * item.gain_change for kind in results.values() for item in kind]

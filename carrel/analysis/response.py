@@ -74,11 +74,11 @@ def linearity(points):
 
 # DECKS
 
-def bench(netlist_path, extra=""):
+def bench(netlist_path, nodeset="", extra=""):
     return (dc.circuit(netlist_path, "{vdd}").replace(f"CDET in 0 {dc.DETECTOR:g}", "CDET in 0 {cdet}")
             + ".param cdet=15p charge=-40f\n"
             + f"ICHARGE in 0 dc 0 ac 1 pulse(0 {{-charge/{PULSE:g}}} {DELAY:g} 1p 1p {PULSE - 2e-12:g} 1)\n"
-            + (STEERED if extra.startswith(".nodeset") else OPTIONS) + "\n" + extra)
+            + (STEERED if nodeset else OPTIONS) + "\n" + nodeset + extra)
 
 
 def pulse_control(index):
@@ -120,7 +120,7 @@ def read_pulses(found, charges, corner_name):
 def noise_deck(corner, netlist_path, stand_ins, nodeset=""):
     low, high = NOISE_BAND
     return "\n".join(["preamp_channel noise", corners.header(corner).rstrip(),
-                      bench(netlist_path, nodeset + "* XHIGH_PO BODY NOISE\n" + noise.stand_in_text(stand_ins)).rstrip(),
+                      bench(netlist_path, nodeset, "* XHIGH_PO BODY NOISE\n" + noise.stand_in_text(stand_ins)).rstrip(),
                       ".control", f"noise v(out) ICHARGE dec {NOISE_POINTS} {low:g} {high:g} 1",
                       "setplot noise2", "print all", ".endc", ".end"]) + "\n"
 
