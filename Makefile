@@ -5,7 +5,7 @@ STAMP := $(VENV)/.installed
 BUILT := build/.built
 SOURCES := $(shell find carrel designs -name '*.py' -o -name '*.j2' -o -name '*.toml')
 
-.PHONY: all build test unit analysis signoff clean
+.PHONY: all build test unit analysis proofs signoff clean
 
 all: build
 
@@ -20,12 +20,17 @@ $(BUILT): $(STAMP) $(SOURCES)
 	$(PY) -m carrel.build --out build
 	touch $@
 
-# Rewrites the sizing file, then regenerates the gm/ID tables, the analysis and doc/analysis.md,
-# printing progress by run count.
+# Rewrites the sizing file, then regenerates the benches' nodeset, the gm/ID tables, the analysis
+# and doc/analysis.md, printing progress by run count.
 analysis: $(STAMP)
 	$(PY) -m carrel.analysis.sizing
 	$(MAKE) build
+	$(PY) -m carrel.benches.nodeset
 	$(PY) -m carrel.analysis.report --workers 8
+
+# The gain and ENC of the impulse and noise benches at tt_27 against the lcapy and hand models.
+proofs: build
+	$(PY) -m carrel.analysis.proofs
 
 unit: $(STAMP)
 	$(PY) -m pytest -q
@@ -33,7 +38,8 @@ unit: $(STAMP)
 # Every step runs even when one fails, so a broken unit test still shows the sign-off verdicts.
 test: build
 	@status=0; \
-	for step in "$(PY) -m pytest -q" "signoff run signoff/primitives.toml" "signoff run signoff/preamp.toml"; do \
+	for step in "$(PY) -m pytest -q" "signoff run signoff/primitives.toml" "signoff run signoff/preamp.toml" \
+			"$(PY) -m carrel.analysis.proofs"; do \
 		start=$$(date +%s); \
 		$$step || status=1; \
 		echo "== $$step: $$(( $$(date +%s) - start )) s"; \

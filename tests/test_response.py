@@ -72,6 +72,22 @@ def test_sources_are_named_by_device():
     assert source_of("rbody3_thermal", {"rbody3": "xdut.xstage1.xrfeedback0"}) == "xstage1.xrfeedback0"
 
 
+@pytest.mark.parametrize("generator, source", [
+    ("m.xdut.xmfiltershift.msky130_fd_pr__nfet_01v8_lvt.id", "xmfiltershift"),
+    ("r.xdut.xrfilterload0.x0.rend1", "xrfilterload0"),
+    ("r.xdut.xstage1.xrfeedback0.x0.rend2", "xstage1.xrfeedback0"),
+    ("m.xdut.xbias.xmcoresource.msky130_fd_pr__nfet_01v8_lvt.rd", "xbias.xmcoresource"),
+])
+def test_kit_instances_end_the_path(generator, source):
+    assert source_of(generator, {}) == source
+
+
+@pytest.mark.parametrize("generator", ["m.xdut.msky130_fd_pr__nfet_01v8_lvt.id", "m.x1.xmin.id"])
+def test_generator_outside_the_channel_fails(generator):
+    with pytest.raises(ResponseError):
+        source_of(generator, {})
+
+
 def test_unknown_generator_fails():
     with pytest.raises(ResponseError, match="belongs to no device"):
         source_of("vbody7_thermal", {})

@@ -13,12 +13,20 @@ class ChannelError(ValueError):
     pass
 
 
-def elements(stages, cdet, cload):
+def elements(stages, cdet, cload, bias=None):
     """Every element of the chain. Stage 1 takes the detector at 'in'; each later stage needs its
-    series resistor, which joins it to the previous output; the last output is 'out'."""
+    series resistor, which joins it to the previous output; the last output is 'out'. bias maps a
+    bias node that every stage shares (vbp, vbn, ...) to its source, stamped once on a node of that name."""
     if not stages:
         raise ChannelError("a channel needs at least one stage")
     joined, numbers = [], {}
+    shared = {}
+    for name, source in (bias or {}).items():
+        inner = f"{name}_source" if source.series else name
+        added, values_of = poles.bias_source(name, source, name, inner)
+        joined += added
+        numbers.update(values_of)
+        shared[name] = name
     previous = None
     for index, (options, values) in enumerate(stages, start=1):
         if index == 1 and options.series:
@@ -27,7 +35,7 @@ def elements(stages, cdet, cload):
             raise ChannelError(f"stage {index} has no series resistor to join it to stage {index - 1}")
         last = index == len(stages)
         added, values_of = poles.cell(options, values, prefix=f"s{index}_", source=previous,
-                                      output="out" if last else None)
+                                      output="out" if last else None, shared=shared)
         joined += added
         numbers.update(values_of)
         previous = "out" if last else f"s{index}_out"
@@ -62,9 +70,9 @@ def netlist(chain, numbers):
     return "\n".join(lines) + "\n"
 
 
-def transfer(stages, cdet, cload):
+def transfer(stages, cdet, cload, bias=None):
     """v(out) / i(in) of the channel, solved by lcapy."""
-    chain, numbers = elements(stages, cdet, cload)
+    chain, numbers = elements(stages, cdet, cload, bias)
     circuit = lcapy.Circuit(netlist(chain, numbers))
     response = circuit.transimpedance("s1_in", 0, "out", 0)
     s = lcapy.s.sympy

@@ -25,6 +25,10 @@ OPERATING_POINT = ".option noopiter gminsteps=0"
 METHODS = {"source": OPERATING_POINT, "gmin": ".option noopiter", "newton": ""}
 SANE_MARGIN = 0.1                # V beyond the rails
 SANE_CURRENT = 2e-3              # A from both pins
+# With a nodeset of every node, plain Newton starts at the point; stepping would start again from zero.
+STEERED = ".option reltol=1e-4"
+SAME_CURRENT = 0.01              # share of a device's current between the DC point and its steered copy
+CURRENT_FLOOR = 1e-9             # A, so the switched-off start-up devices compare
 
 # NODES OF THE TABLE
 # label: net of the channel, as a path from the bench
@@ -136,9 +140,9 @@ def devices(text, cell=CELL, prefix=DUT):
     return found
 
 
-def circuit(netlist_path, supply):
-    return (f".include {Path(netlist_path).resolve()}\n"
-            f"VDD vdd 0 {supply}\nVDDOUT vdd_out 0 {supply}\nVTIN tin 0 0\n"
+def circuit(netlist_path, supply, include=True):
+    return ((f".include {Path(netlist_path).resolve()}\n" if include else "")
+            + f"VDD vdd 0 {supply}\nVDDOUT vdd_out 0 {supply}\nVTIN tin 0 0\n"
             f"XDUT in tin out vdd vdd_out 0 {CELL}\n"
             f"CDET in 0 {DETECTOR:g}\nCLOAD out 0 {LOAD:g}\n")
 
@@ -226,6 +230,42 @@ def first_sane(corner, found, mos, root):
             point.voltages = node_voltages((spice.job_folder(root, name) / "run.out").read_text())
             return point
     raise ChannelError(f"{corner.name}: no way to the operating point finds a solution within the rails")
+
+
+def sane_point(corner, folder, netlist_path=NETLIST):
+    """The operating point of the first way in METHODS that lands within the rails, tried one after the other."""
+    for method in METHODS:
+        text, mos = op_deck(corner, netlist_path, method)
+        run_folder = Path(folder) / f"op_{method}"
+        point = read(corner, spice.run(text, run_folder), mos)
+        if point.sane():
+            point.method = method
+            point.voltages = node_voltages((run_folder / "run.out").read_text())
+            return point
+    raise ChannelError(f"{corner.name}: no way to the operating point finds a solution within the rails")
+
+
+def same_point(point, values):
+    """Fails unless every device of the small-signal run carries the current of the DC point."""
+    for path, found in point.mos.items():
+        if path not in values.mos:
+            raise ChannelError(f"{point.corner}: the small-signal run has no {path}")
+        current, steered = found["id"], values.mos[path]["id"]
+        if abs(steered - current) > SAME_CURRENT * abs(current) + CURRENT_FLOOR:
+            raise ChannelError(f"{point.corner}: {path} carries {steered:.4g} A in the small-signal run against "
+                               f"{current:.4g} A at the operating point")
+
+
+def small_signal(corner, folder, netlist_path=NETLIST):
+    """The DC point and every device, resistor and capacitor of the channel at it (carrel.analysis.opoint
+    values), read by a deck that a nodeset of every node steers to that point."""
+    point = sane_point(corner, folder, netlist_path)
+    bench_text = ("preamp_channel small-signal values\n" + circuit(netlist_path, "{vdd}", include=False)
+                  + STEERED + "\n" + point.nodeset())
+    text, mos, passives = opoint.deck(bench_text, netlist_path, CELL, corner, DUT)
+    values = opoint.read(spice.run(text, Path(folder) / "small_signal"), corner, mos, passives)
+    same_point(point, values)
+    return point, values
 
 
 def table(folder, workers=8, netlist_path=NETLIST, names=None, progress=print):

@@ -321,8 +321,8 @@ def _inner(instance, path):
     return path if instance.model.lower() == "sky130_fd_pr__res_xhigh_po" else f"{path}.x0"
 
 
-def heads_deck(instances, corner):
-    lines = ["xhigh_po head resistance", corners.header(corner).rstrip()]
+def heads_deck(instances, corner, header=None):
+    lines = ["xhigh_po head resistance", (header or corners.header(corner)).rstrip()]
     control = [".control", "op"]
     for index, instance in enumerate(instances):
         settings = " ".join(f"{key}={value}" for key, value in instance.parameters.items())
@@ -333,7 +333,7 @@ def heads_deck(instances, corner):
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
-def read_heads(instances, corner, folder):
+def read_heads(instances, corner, folder, header=None):
     """Both heads of every distinct xhigh_po kind, in ohms, as ngspice evaluates the kit model at the corner."""
     kinds = {}
     for instance in instances:
@@ -341,7 +341,7 @@ def read_heads(instances, corner, folder):
     if not kinds:
         return {}
     expect = [f"head_{index}_{end}" for index in range(len(kinds)) for end in (1, 2)]
-    found = spice.run(heads_deck(list(kinds.values()), corner), folder, expect=expect)
+    found = spice.run(heads_deck(list(kinds.values()), corner, header), folder, expect=expect)
     return {key: found[f"head_{index}_1"] + found[f"head_{index}_2"] for index, key in enumerate(kinds)}
 
 

@@ -78,6 +78,19 @@ def instances(text, cell=None):
     return found
 
 
+def below(text, cell, prefix):
+    """(path, instance) of every instance under the cell, through the subcircuits that the text defines."""
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
+    found = []
+    for instance in instances(text, cell):
+        path = f"{prefix}.{instance.name}"
+        if instance.kind == "other" and instance.model.lower() in defined:
+            found += below(text, instance.model, path)
+        else:
+            found.append((path, instance))
+    return found
+
+
 def probe(path, instance):
     return f"@m.{path}.m{instance.model}"
 
@@ -134,13 +147,10 @@ def bench_circuit(bench_text):
 def deck(bench_text, netlist_path, cell, corner, dut="xdut"):
     """The bench's circuit at one corner, with a control block that reads its operating point."""
     title, circuit = bench_circuit(bench_text)
-    netlist_text = Path(netlist_path).read_text()
-    inside = instances(netlist_text, cell)
-    top = instances(circuit)
-    devices = [(f"{dut}.{instance.name}", instance) for instance in inside if instance.kind == "mos"]
-    devices += [(instance.name, instance) for instance in top if instance.kind == "mos"]
-    passives = [(f"{dut}.{instance.name}", instance) for instance in inside if instance.kind in ("resistor", "capacitor")]
-    passives += [(instance.name, instance) for instance in top if instance.kind in ("resistor", "capacitor")]
+    inside = below(Path(netlist_path).read_text(), cell, dut)
+    top = [(instance.name, instance) for instance in instances(circuit)]
+    devices = [(path, instance) for path, instance in inside + top if instance.kind == "mos"]
+    passives = [(path, instance) for path, instance in inside + top if instance.kind in ("resistor", "capacitor")]
     text = (title + "\n" + corners.header(corner) + f".include {Path(netlist_path).resolve()}\n" + circuit
             + passive_copies(passives) + control(devices, passives))
     return text, devices, passives

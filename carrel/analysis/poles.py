@@ -14,7 +14,7 @@ CANCELLATION = 1e7      # largest ratio of summed residues to the pulse that flo
 
 # instance names of the rendered gain cell, by role
 MOS_ROLES = {"input": "xmin", "cascode": "xmcascode", "load": "xmload", "shift_sink": "xmshift",
-             "follower": "xmfollower", "follower_sink": "xmsink"}
+             "follower": "xmfollower", "follower_sink": "xmsink", "offset": "xmoffset"}
 CHAIN_ROLES = {"shift": "xrshift", "feedback": "xrfeedback", "series": "xrseries"}
 CAPACITOR_ROLES = {"bypass": "xcbypass", "miller": "xcmiller"}
 
@@ -38,6 +38,7 @@ class Options:
     shift: bool = True
     miller: bool = False
     series: bool = False
+    offset: bool = False        # a current sink on the input node, gate on vbo
 
 
 @dataclass
@@ -69,6 +70,7 @@ class Bias:
     conductance: float
     capacitance: float = 0.0
     series: float = 0.0
+    hold: float = 0.0           # farads at the outer node, a filter capacitor
 
 
 @dataclass
@@ -107,6 +109,8 @@ def check(options, values):
         needed.append("cascode")
     if options.shift:
         needed.append("shift_sink")
+    if options.offset:
+        needed.append("offset")
     missing = [role for role in needed if role not in values.mos]
     if missing:
         raise ModelError("no operating point for " + ", ".join(missing))
@@ -123,6 +127,28 @@ def check(options, values):
 
 # ELEMENTS
 
+def bias_source(name, source, outer, inner, suffix=""):
+    """Elements and numbers of a bias node's source: the conductance and capacitance at inner, the series
+    resistor from inner to outer and the hold capacitance at outer. inner is outer without a series resistor."""
+    if not (source.conductance > 0 and math.isfinite(source.conductance)):
+        raise ModelError(f"bias node {name} has no finite source conductance ({source.conductance!r})")
+    elements, numbers = [], {}
+
+    def add(kind, a, b, label, number):
+        symbol = sympy.Symbol(f"{label}{suffix}", positive=True)
+        elements.append(Element(kind, a, b, symbol))
+        numbers[symbol] = number
+
+    add("G", inner, GROUND, f"g{name}", source.conductance)
+    if source.capacitance:
+        add("C", inner, GROUND, f"c{name}", source.capacitance)
+    if source.series:
+        add("G", outer, inner, f"g{name}_series", 1 / source.series)
+    if source.hold:
+        add("C", outer, GROUND, f"c{name}_hold", source.hold)
+    return elements, numbers
+
+
 def _mos(prefix, role, drain, gate, source, body):
     name = f"{prefix}{role}"
     symbol = {key: sympy.Symbol(f"{key}_{name}", positive=True) for key in
@@ -137,9 +163,10 @@ def _mos(prefix, role, drain, gate, source, body):
             Element("C", source, body, symbol["csb"])], {symbol[key]: key for key in symbol}, name
 
 
-def cell(options, values, prefix="", source=None, output=None):
+def cell(options, values, prefix="", source=None, output=None, shared=None):
     """Elements of one gain cell and the numbers of their symbols. Node names carry the prefix;
-    source and output rename the series-resistor input and the output, to join stages."""
+    source and output rename the series-resistor input and the output, to join stages. shared maps a
+    bias node to a node outside the cell whose source the caller stamps once for every cell on it."""
     check(options, values)
 
     def node(name):
@@ -165,18 +192,16 @@ def cell(options, values, prefix="", source=None, output=None):
 
     def bias(name):
         """A bias node with its source where one is given, else AC ground."""
+        if shared and name in shared:
+            return shared[name]
         if name not in values.bias:
             return GROUND
         source = values.bias[name]
-        if not (source.conductance > 0 and math.isfinite(source.conductance)):
-            raise ModelError(f"bias node {name} has no finite source conductance ({source.conductance!r})")
         outer = node(name)
         inner = node(f"{name}_source") if source.series else outer
-        add("G", inner, GROUND, f"g{name}", source.conductance)
-        if source.capacitance:
-            add("C", inner, GROUND, f"c{name}", source.capacitance)
-        if source.series:
-            add("G", outer, inner, f"g{name}_series", 1 / source.series)
+        added, numbered = bias_source(name, source, outer, inner, f"_{prefix}" if prefix else "")
+        elements.extend(added)
+        numbers.update(numbered)
         return outer
 
     add_mos("input", lower, entry, GROUND, GROUND)
@@ -189,6 +214,8 @@ def cell(options, values, prefix="", source=None, output=None):
         add_mos("shift_sink", gate, bias("vbs"), GROUND, GROUND)
     add_mos("follower", GROUND, gate, out, GROUND)
     add_mos("follower_sink", out, bias("vbn"), GROUND, GROUND)
+    if options.offset:
+        add_mos("offset", entry, bias("vbo"), GROUND, GROUND)
     add("G", out, entry, "gfeedback", 1 / values.feedback)
     if options.miller:
         add("C", entry, drain, "cmiller", values.miller)
@@ -201,16 +228,19 @@ def cell(options, values, prefix="", source=None, output=None):
     return elements, numbers
 
 
-def device_nodes(options, prefix=""):
+def device_nodes(options, prefix="", output=None):
     """Drain and source node of every MOS role, as cell() stamps them."""
     lower = f"{prefix}mid" if options.cascode else f"{prefix}drain"
     gate = f"{prefix}gate" if options.shift else f"{prefix}drain"
+    out = output or f"{prefix}out"
     nodes = {"input": (lower, GROUND), "load": (f"{prefix}drain", GROUND),
-             "follower": (GROUND, f"{prefix}out"), "follower_sink": (f"{prefix}out", GROUND)}
+             "follower": (GROUND, out), "follower_sink": (out, GROUND)}
     if options.cascode:
         nodes["cascode"] = (f"{prefix}drain", lower)
     if options.shift:
         nodes["shift_sink"] = (gate, GROUND)
+    if options.offset:
+        nodes["offset"] = (f"{prefix}in", GROUND)
     return nodes
 
 

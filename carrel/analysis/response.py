@@ -77,7 +77,7 @@ def linearity(points):
 def bench(netlist_path, nodeset="", extra=""):
     return (dc.circuit(netlist_path, "{vdd}").replace(f"CDET in 0 {dc.DETECTOR:g}", "CDET in 0 {cdet}")
             + ".param cdet=15p charge=-40f\n"
-            + f"ICHARGE in 0 dc 0 ac 1 pulse(0 {{-charge/{PULSE:g}}} {DELAY:g} 1p 1p {PULSE - 2e-12:g} 1)\n"
+            + f"ICHARGE in 0 dc 0 ac 1 pulse(0 {{-charge/{PULSE:g}}} {DELAY:g} 1p 1p {PULSE - 1e-12:g} 1)\n"
             + (STEERED if nodeset else OPTIONS) + "\n" + nodeset + extra)
 
 
@@ -125,13 +125,15 @@ def noise_deck(corner, netlist_path, stand_ins, nodeset=""):
                       "setplot noise2", "print all", ".endc", ".end"]) + "\n"
 
 
-def stand_ins(netlist_path, corner, folder):
-    """Noise-only 4kT/R stand-ins across every xhigh_po body of the channel, as the analysis checks use."""
+def stand_ins(netlist_path, corner, folder, header=None):
+    """Noise-only 4kT/R stand-ins across every xhigh_po body of the channel, as the analysis checks use.
+    The corner's model lines are carrel's own unless a header text is given."""
     text = Path(netlist_path).read_text()
     instances = noise.xhigh_po_instances(text, dc.CELL, dc.DUT)
-    deck = "resistor copies\n" + corners.header(corner) + opoint.passive_copies(instances) + opoint.control([], instances)
+    header = header or corners.header(corner)
+    deck = "resistor copies\n" + header + opoint.passive_copies(instances) + opoint.control([], instances)
     values = opoint.read(spice.run(deck, Path(folder) / "copies"), corner, [], instances).resistors
-    heads = noise.read_heads([instance for _, instance in instances], corner, Path(folder) / "heads")
+    heads = noise.read_heads([instance for _, instance in instances], corner, Path(folder) / "heads", header)
     return noise.body_stand_ins(text, values, heads, dc.CELL, dc.DUT)
 
 
@@ -141,8 +143,15 @@ def source_of(generator, bodies):
         if generator == element or generator.startswith(element + "_"):
             return path.removeprefix(f"{dc.DUT}.")
     parts = generator.split(".")
-    if parts[0] in ("m", "r") and len(parts) >= 4 and parts[1] == dc.DUT:
-        return ".".join(parts[2:4])
+    if parts[0] in ("m", "r") and len(parts) >= 3 and parts[1] == dc.DUT:
+        path = []
+        for part in parts[2:]:
+            # the kit's own instances inside a device cell end the path
+            if not part.startswith("x") or part == "x0" or part.startswith("xsky130"):
+                break
+            path.append(part)
+        if path:
+            return ".".join(path)
     raise ResponseError(f"noise generator {generator!r} belongs to no device of the channel")
 
 

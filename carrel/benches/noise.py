@@ -1,0 +1,93 @@
+"""Noise bench of the channel with 4kT/R stand-ins across the xhigh_po bodies, in signoff's command form."""
+import math
+import os
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+from carrel.analysis import noise, response, spice
+
+ROOT = Path(__file__).resolve().parents[2]
+DECK = ROOT / "benches/noise.sp"
+MARKER = "* XHIGH_PO BODY NOISE"
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+EXPECT = ("enc_e", "per_electron_nv")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(values):
+    missing = [name for name in ENVIRONMENT if not values.get(name)]
+    if missing:
+        raise BenchError("signoff did not set " + ", ".join(missing))
+    paths = {name: Path(values[name]) for name in ENVIRONMENT}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not paths[name].is_file():
+            raise BenchError(f"{name} names no file: {paths[name]}")
+    return paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], paths["SIGNOFF_DIR"]
+
+
+def deck(template, header, netlist, stand_ins):
+    """The bench deck with the netlist, the run's header and the stand-ins at the marker. The header
+    comes after the deck's own .param line, so the run's vdd, cdet and cload are the ones that hold."""
+    lines = template.splitlines()
+    if not lines or not lines[0].strip() or lines[0].startswith((".", "*")):
+        raise BenchError("the bench deck has no title line")
+    if lines.count(MARKER) != 1:
+        raise BenchError(f"the bench deck must hold the line {MARKER!r} once")
+    marker = lines.index(MARKER)
+    controls = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(controls) != 1 or controls[0] < marker:
+        raise BenchError("the bench deck must hold one .control block, after the marker")
+    inserted = [f".include {netlist}", f".include {header}", MARKER] + noise.stand_in_text(stand_ins).splitlines()
+    return ("\n".join(lines[:marker] + inserted + lines[marker + 1:]) + "\n").replace("$ROOT", str(ROOT))
+
+
+def sources(log, stand_ins, per_electron):
+    """ENC of every device and resistor of the channel alone, from ngspice's integrated noise."""
+    bodies = {item.element: item.path for item in stand_ins}
+    try:
+        return response.noise_sources(log, bodies, per_electron)
+    except (noise.NoiseError, response.ResponseError) as error:
+        raise BenchError(str(error)) from None
+
+
+def run(values, template=None):
+    header, netlist, folder = environment(values)
+    template = DECK.read_text() if template is None else template
+    corner = SimpleNamespace(name=values.get("SIGNOFF_CORNER", "run"))
+    header_text = header.read_text()
+    found = response.stand_ins(netlist, corner, folder / "stand_ins", header_text.rstrip() + "\n")
+    text = deck(template, header, netlist, found)
+    figures = spice.run(text, folder / "noise", expect=EXPECT)
+    log = (folder / "noise" / "run.out").read_text()
+    per_electron = figures["per_electron_nv"] * 1e-9
+    if not (math.isfinite(per_electron) and per_electron > 0):
+        raise BenchError(f"the impulse gives {per_electron!r} V per electron")
+    total, parts = sources(log, found, per_electron)
+    if not math.isclose(total, figures["enc_e"], rel_tol=1e-3):
+        raise BenchError(f"ENC from the noise summary, {total:.6g} e-, is not the deck's {figures['enc_e']:.6g} e-")
+    return figures, parts
+
+
+def name_of(source):
+    return "enc_" + "".join(character if character.isalnum() else "_" for character in source.lower()) + "_e"
+
+
+def main():
+    try:
+        figures, parts = run(os.environ)
+    except (BenchError, spice.SpiceError, noise.NoiseError, response.ResponseError, OSError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"enc_e = {figures['enc_e']:.6g}")
+    print(f"per_electron_nv = {figures['per_electron_nv']:.6g}")
+    for source, value in sorted(parts.items(), key=lambda pair: -pair[1]):
+        print(f"{name_of(source)} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

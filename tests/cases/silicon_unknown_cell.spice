@@ -1,0 +1,7 @@
+* preamp_channel stand-in that calls a cell nobody defines
+.subckt preamp_channel in tin out vdd vdd_out vss
+RSTAGE1 stage1 vss 1k
+RSTAGE2 stage2 vss 1k
+XRBIAS in vss vss sky130_fd_pr__res_xhigh_po_0p69 l=5.39
+XBIAS vdd vss nokit_bias
+.ends preamp_channel
