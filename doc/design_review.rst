@@ -169,7 +169,7 @@ The stage-1 cell that fixes S1 (cascode, shift at the follower gate, PTAT shift 
      - The 50 uA follower gains only 0.27 to 0.37 into Rf1 || Rs2, so the drain swings 201 to 245 mV at -150 fC and the follower gain moves with the pulse. Linearity reaches 5.7% at tt_27 and 18.9% at sf_85.
      - binding row (linearity)
      - Size the follower for the peak load current and plan the drain window on the real swing. No single change tried closed the row.
-     - miss:channel_linearity (outcome table below); then the linearity bench
+     - preamp:spec:linearity/schematic, from the linearity bench (outcome table below)
    * - C3
      - As stage 2 the same cell does not bias. The drain sits at 1.09 to 1.19 V, leaving the load 7 to 110 mV, at most corners.
      - binding rows
@@ -229,7 +229,7 @@ The sized channel (Miller capacitors in all three stages, Rf1 of 9 kohm, stage 2
      - Linearity over -5 to -150 fC misses 3% at seven corners: 7.75% at fs_m40, 7.19% at ss_ll_m40, down to 3.77% at sf_m40. At fs_m40 the stage-1 load keeps only 89 mV over Vdsat at the top of the pulse and the stage-3 load ends 8 mV under it.
      - binding row (linearity)
      - The stage-3 follower was widened (30 um), which brings fs_m40 to 6.64%. Lowering the stage-1 shift further fixed the cold corners but cost the fbcell_loop bench its A1 at sf_85 (33.9), so it was not kept. The row stays open with its best figure.
-     - miss:channel_linearity; the linearity bench
+     - preamp:spec:linearity/schematic, from the linearity bench
    * - D2
      - Shorting half of Rf1 takes the gain to 0.70 of nominal, not 0.63. It stays above 1.4 mV/fC at tt_27 (1.446) and at every -40 C corner, and falls under it only at 85 C (1.216 at ff_hh_85_1v14).
      - sign-off

@@ -1,6 +1,6 @@
 # Preamplifier channel netlist
 
-The channel `preamp_channel` is three gain cells in a row, the bias cell that feeds them, two bias filters and the test-injection capacitor. It exists as a netlist only (`build/netlist/preamp_channel.spice`, from `carrel/netlist/preamp_channel.spice.j2`); the layout follows with the primitives. Every element is a kit device: no source, controlled source or ideal passive appears in any cell.
+The channel `preamp_channel` is three gain cells in a row, the bias cell that feeds them, five bias filters and the test-injection capacitor. It exists as a netlist only (`build/netlist/preamp_channel.spice`, from `carrel/netlist/preamp_channel.spice.j2`); the layout follows with the primitives. Every element is a kit device: no source, controlled source or ideal passive appears in any cell.
 
 | pin | direction | function |
 |---|---|---|
@@ -43,7 +43,7 @@ The stage-2 and stage-3 input devices run at 1.25 times the stage-1 input's curr
 - **Start-up.** A long pfet with its gate at vss pulls the `start` node up while the core is off, and a switch from vbp into the core diode then draws current. Once the core runs, a sense device on the diode's gate holds `start` near vss (8 to 23 mV) and the switch is off.
 - **Offsets.** Both offset sinks are fingers of one mirror on vbo at L = 4 um, so their ratio is Rf2 / Rs3 = 2.7 and the stage-3 input current from Rs3 is cancelled over every corner. They lift the stage-2 output about 0.2 V, which leaves its input device room at the bottom of its swing.
 
-vbp, vbs and vbc are filtered in the channel by 500 kohm of xhigh_po each. vbp is held by the gates of the three loads (about 20 pF), vbs and vbc each by a 10 by 10 um nfet gate. vbn and vbo are not filtered. The vbc filter matters twice: the multiplier's resistors are the noisiest source of the bias cell, and with vbc at AC ground Cm1 damps the stage-1 loop (an unfiltered vbc left a 15% undershoot).
+Every bias line is filtered in the channel by 500 kohm of xhigh_po. vbp is held by the gates of the three loads (about 20 pF), vbn by the follower sinks' gates and vbo by the offset sinks' gates, and vbs and vbc each by a 10 by 10 um nfet gate. Before vbn and vbo were filtered, the bias cell gave 720 e- of ENC at ss_hh_85, most of it from the reference devices and branches of those two lines, and the channel read 3000.4 e- there in the noise bench. With the filters it reads 2919 e- (Results on the schematic, below). The vbc filter matters twice: the multiplier's resistors are the noisiest source of the bias cell, and with vbc at AC ground Cm1 damps the stage-1 loop (an unfiltered vbc left a 15% undershoot).
 
 ## Operating point
 
@@ -58,14 +58,14 @@ The DC table in `doc/analysis.md` (Channel operating point) gives every node, de
 | cascode Vds | 212 mV or more (sf_85) | |
 | supply current | 0.558 to 0.858 mA, 0.710 mA at tt_27 | 0.72 mA at tt_27, 0.90 mA |
 | supply current at 85 C, silicon resistances | 0.977 to 0.996 mA | 1.0 mA |
-| charge gain | 1.693 to 2.249 mV/fC | 1.6 to 2.4 mV/fC |
-| 10-90% rise | 5.40 to 8.33 ns | 8 ns |
-| ENC at 15 pF | 2382 to 3061 e- | 2600 e-, limit 3000 e- |
-| linearity, -5 to -150 fC | 0.80 to 6.64% | 3% |
+| charge gain | 1.724 to 2.292 mV/fC | 1.6 to 2.4 mV/fC |
+| 10-90% rise | 5.39 to 8.32 ns | 8 ns |
+| ENC at 15 pF | 2288 to 2919 e- | 2600 e-, limit 3000 e- |
+| linearity, -5 to -150 fC | 0.83 to 6.89% | 3% |
 | gain change 5 to 15 pF | 8.6 to 13.2% | 15% (stretch) |
 
-Rise, gain and supply current meet the specification at every corner, and the rise misses its 8 ns target at ss_hh_85 and ff_hh_85_1v14. ENC is over the limit by up to 2% at four hot corners, and linearity misses at nine corners, worst at -40 C. Both stand in `signoff/pending` with the attempts that were made. The trade between them runs through Cm1: a larger Cm1 holds the input step of a large charge and improves linearity, and costs ENC because the gain falls faster than the noise.
+Rise, gain, ENC and supply current meet the specification at every corner, and the rise misses its 8 ns target at ss_hh_85 and ff_hh_85_1v14. ENC misses its 2600 e- target at every 85 C corner. Linearity misses at nine corners, worst at -40 C, and stands in `signoff/pending` with the attempts that were made. The figures of this table are the analysis's (five charges); the benches that signoff runs give the same picture (`doc/schematic_results.md`). The trade between them runs through Cm1: a larger Cm1 holds the input step of a large charge and improves linearity, and costs ENC because the gain falls faster than the noise.
 
-Every operating point of the analysis is taken only when it lies inside the rails. The DC table tries source stepping, gmin stepping and plain Newton in turn (`carrel/analysis/dc.py`), because each of them landed at some corner and sizing on a solution with nodes at several volts, and the pulse, noise and supply decks start from a nodeset of every node of that point. Every bench that asks for this channel's operating point needs the same care.
+Every operating point of the analysis is taken only when it lies inside the rails. The DC table tries source stepping, gmin stepping and plain Newton in turn (`carrel/analysis/dc.py`), because each of them landed at some corner and sizing on a solution with nodes at several volts, and the pulse, noise and supply decks start from a nodeset of every node of that point. The signoff benches cannot choose a method per corner, so every one of them includes `benches/channel_nodeset.spice`, a nodeset of every named net at its tt_27 level, generated from this table's tt_27 point (`python -m carrel.benches.nodeset`). The kit's xhigh_po body turns to a negative resistance beyond about 10 V across a segment, which is what allows those solutions.
 
 Without its start-up switch the core stays off through the supply ramp at 11 of the 15 corners, and the channel then rests with no load current. Leakage starts it at tt_85, ff_85, fs_85 and ff_hh_85_1v14. The operating point finds the running state at every corner even without the switch, so only the ramp shows the fault. A test keeps the tt_27 case (`tests/test_dc.py`). These runs were made on a copy of the first channel sizes with the switch line removed, outside the analysis; the test repeats the tt_27 case on every build.

@@ -1,11 +1,11 @@
 # Build and sign-off flow
 
-`make` renders every netlist from its Jinja2 template and the sizing file, and draws every layout with klayout.db, into `build/netlist` and `build/gds`. The channel's netlists (`fbcell_stage2`, `fbcell_stage3`, `preamp_bias` and `preamp_channel`) have no layout yet, and no configuration judges them until their benches exist. `signoff run` then judges what was built. We write no part of what it checks. Its report is `build/signoff/NAME/report.json`, with each tool's script and log beside it.
+`make` renders every netlist from its Jinja2 template and the sizing file, and draws every layout with klayout.db, into `build/netlist` and `build/gds`. The channel's netlists (`fbcell_stage2`, `fbcell_stage3`, `preamp_bias` and `preamp_channel`) have no layout yet, so signoff holds the channel's rows to the schematic. `signoff run` then judges what was built. We write no part of what it checks. Its report is `build/signoff/NAME/report.json`, with each tool's script and log beside it.
 
 | configuration | cells | checks that run | benches |
 |---|---|---|---|
 | `signoff/primitives.toml` | one test cell for every base device | drc (KLayout and Magic), lvs (Magic and Netgen), pex (Magic, RC) | none yet; the mirror bench comes with the mirror primitive |
-| `signoff/preamp.toml` | `fbcell` (stage-1 form) | drc, lvs, pex, spec | `fbcell_loop` on the extracted netlist at all 15 locked corners |
+| `signoff/preamp.toml` | `fbcell` (stage-1 form), `preamp_channel` (schematic only) | drc, lvs, pex, spec | `fbcell_loop` on the extracted cell; op, impulse, noise, linearity, zin, cdet, injection, silicon and startup on the channel's schematic, at all 15 locked corners, and op at 40 mismatch samples |
 
 ## Pending rows
 
@@ -36,9 +36,28 @@ These figures come from one run of `.ci/run` on a clean clone of commit dccdcfd,
 
 The fbcell netlist grows from no wiring resistors to 8498 of them, which more than doubles the time of one bench over 15 corners. signoff runs the corners side by side, and we did not time a single ngspice run inside it. Outside it, one operating point of a one-device deck took 0.17 s with the model files included one by one, as signoff's headers and carrel.analysis do, and 6.0 s with the library loaded by `.lib sky130.lib.spice tt` (both timed with `/usr/bin/time` on this machine, 2026-12-23). The model loading that the design review puts at about 3.5 s a start is the cost of the `.lib` form.
 
+## Time per bench
+
+The channel's benches in one `signoff run signoff/preamp.toml -j 8` on the 8-core machine (the run of `doc/schematic_results.md`, spec check 504 s). A run's time is taken from its folder, from the deck or netlist that signoff wrote to the last file that the run wrote, so it holds ngspice and, for the command benches, their own extra runs. The span runs from the first run's start to the last run's end, with the other benches running beside it.
+
+| bench | runs | time per run | all runs | span |
+|---|---|---|---|---|
+| linearity | 15 | 127 s | 1898 s | 279 s |
+| cdet | 15 | 38 s | 576 s | 193 s |
+| injection | 11 | 36 s | 398 s | 81 s |
+| noise | 15 | 21 s | 316 s | 50 s |
+| impulse | 15 | 21 s | 313 s | 43 s |
+| startup | 15 | 15 s | 217 s | 32 s |
+| fbcell_loop (extracted) | 15 | 5.7 s | 86 s | 23 s |
+| silicon | 15 | 1.3 s | 20 s | 8 s |
+| op, with 40 mismatch samples | 55 | 0.3 s | 15 s | 350 s |
+| zin | 15 | 0.2 s | 3 s | 4 s |
+
+The runs add to 64 minutes of one core, so the spec check takes about 8.5 minutes on 8 cores and would take about 32 on 2. The linearity sweep is half of it: seven transients of 300 ns at a 20 ps step. The op span is long only because its samples wait for free cores. The proofs (`make proofs`) add 47 s, with impulse and noise at tt_27 run once more.
+
 ## Budget for the channel
 
-The design review (R9) estimated about 70 minutes for the whole channel if the benches ran one after another. From the RC run above we budget the channel's sign-off as follows. The counts are the locked rows and corners. The per-run times are estimates, scaled from one bench on the RC-extracted gain cell to a channel of about three times its wiring, and will be measured when each bench lands.
+This budget was written before the benches existed; the table above gives what they take. The design review (R9) estimated about 70 minutes for the whole channel if the benches ran one after another. From the RC run above we budget the channel's sign-off as follows. The counts are the locked rows and corners. The per-run times are estimates, scaled from one bench on the RC-extracted gain cell to a channel of about three times its wiring, and will be measured when each bench lands.
 
 | part | runs | time per run | wall time on 8 cores | wall time on 2 cores |
 |---|---|---|---|---|
