@@ -321,3 +321,33 @@ Each case of the reviews above against the sized channel. The figures are from t
    * - C10
      - open
      - Halving the input width gives 6.72 against 6.79 ns at tt_27 and 8.19 against 8.33 ns at ss_hh_85 (D3).
+
+Outcome on the schematic benches
+--------------------------------
+
+The cases above that the benches now judge through ``signoff run`` on the schematic at the 15 locked corners (``doc/schematic_results.md``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - case
+     - bench and figure
+     - row
+   * - S2
+     - silicon: 0.472 to 0.9957 mA with every xhigh_po body at its silicon value, worst fs_85
+     - supply_current_silicon, met with 4.3 uA to spare
+   * - C6
+     - noise: a 4kT/R stand-in across every xhigh_po body of the netlist that signoff hands the bench; ENC 2288 to 2919 e-
+     - enc, met; the proof holds ENC within 0.5% of the hand formula at tt_27
+   * - C9
+     - startup: the output 100 us after a 10 us supply ramp with no nodeset lies within 0.036 mV of the operating point at every corner
+     - startup and startup_settled, met
+   * - C2, D1
+     - linearity: 0.70 to 6.39%, worst fs_m40, over 3% at nine corners
+     - preamp:spec:linearity/schematic, open with its attempts
+   * - D4
+     - every bench includes a nodeset of every named net at its tt_27 level, because the benches cannot pick a way to the operating point per corner; no run of the corners or of the 40 mismatch samples lands outside the rails
+     - every row of the channel
+
+The filters on vbn and vbo (``doc/channel.md``, Bias cell) were added in this landing to bring ENC under its limit. A review of that change by a reviewer with no part in it was started and had not reported when this landing closed, so the change stands unreviewed.

@@ -53,6 +53,8 @@ The channel's benches in one `signoff run signoff/preamp.toml -j 8` on the 8-cor
 | op, with 40 mismatch samples | 55 | 0.3 s | 15 s | 350 s |
 | zin | 15 | 0.2 s | 3 s | 4 s |
 
+The whole `.ci/run` of commit d0cbd8e on a clean clone with an empty HOME took 11.7 min: 0.5 min to build, 175 s of unit tests, 4 s for the primitives, 445 s for the preamp run and 49 s for the proofs. Its spec table equals the one of `doc/schematic_results.md` but for the extracted fbcell rows, which moved by up to 0.17 mV.
+
 The runs add to 64 minutes of one core, so the spec check takes about 8.5 minutes on 8 cores and would take about 32 on 2. The linearity sweep is half of it: seven transients of 300 ns at a 20 ps step. The op span is long only because its samples wait for free cores. The proofs (`make proofs`) add 47 s, with impulse and noise at tt_27 run once more.
 
 ## Budget for the channel

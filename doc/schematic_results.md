@@ -1,6 +1,6 @@
 # Channel results on the schematic
 
-The channel's benches run through `signoff run signoff/preamp.toml` on the schematic netlist (`build/netlist/preamp_channel.spice`), at the 15 locked corners and, for the mismatch row, 40 fixed-seed samples at tt_27. The channel has no layout yet, so signoff holds every row to the schematic (the ROW/schematic items) and fails the extracted item of each row, which stands in `signoff/pending` until the layout exists. The figures of the results come from one run on the 8-core machine, on the working tree that was committed as f228ab6, with `-j 8` (spec check 504 s).
+The channel's benches run through `signoff run signoff/preamp.toml` on the schematic netlist (`build/netlist/preamp_channel.spice`), at the 15 locked corners and, for the mismatch row, 40 fixed-seed samples at tt_27. The channel has no layout yet, so signoff holds every row to the schematic (the ROW/schematic items) and fails the extracted item of each row, which stands in `signoff/pending` until the layout exists. The figures of the results come from one run on the 8-core machine, on the working tree that was committed as f228ab6, with `-j 8` (spec check 504 s). The `.ci/run` of commit d0cbd8e on a clean clone gave the same channel table.
 
 ## Benches
 
