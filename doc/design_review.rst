@@ -350,4 +350,35 @@ The cases above that the benches now judge through ``signoff run`` on the schema
      - every bench includes a nodeset of every named net at its tt_27 level, because the benches cannot pick a way to the operating point per corner; no run of the corners or of the 40 mismatch samples lands outside the rails
      - every row of the channel
 
-The filters on vbn and vbo (``doc/channel.md``, Bias cell) were added in this landing to bring ENC under its limit. A review of that change by a reviewer with no part in it was started and had not reported when this landing closed, so the change stands unreviewed.
+The filters on vbn and vbo (``doc/channel.md``, Bias cell) were added in this landing to bring ENC under its limit, and were reviewed by a reviewer who had no part in them. The figures below are the reviewer's.
+
+Review of the filters on vbn and vbo
+------------------------------------
+
+The change in f228ab6 (500 kohm of res_xhigh_po from vbn_bias to vbn and from vbo_bias to vbo, held only by the sinks' gates) was run in ngspice 45 on build/netlist/preamp_channel.spice and on a copy without the two filters (vbn_bias joined to vbn, vbo_bias joined to vbo). The runs cover the operating point and the impedance of both lines at the 15 locked corners, a -150 fC impulse at the 14 corners at -40 and 85 C, a train of -150 fC pulses every 200 ns (26 pulses, 5.2 us) at all 15 corners, a -1500 fC overload at six corners, the 10 us supply ramp and a +50 mV step on vdd at all 15 corners, steps on vdd_out alone and on both pins at five corners, an injected leakage of 1 and 10 nA on each line, the noise bench (carrel.benches.noise with its 4kT/R stand-ins) at all 15 corners in both forms, the linearity bench at four corners and 20 mismatch seeds at tt_27. The ss_hh_85 noise figure was also taken through ``signoff sim signoff/preamp.toml noise --schematic --corner ss_hh_85`` (2919.41 e-, output in build/signoff/review_noise). The decks, scripts and raw data are in /tmp/w12/review/. The four-channel array with shared bias, the layout parasitics of the filters and a vss bounce were not run. No fault of the filters themselves was found. The supply-step case found one fault that is the same with and without them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 46 18 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+   * - F1
+     - A +50 mV step on vdd alone, with vdd_out held, moves the output by -43.3 to -54.6 mV at all 15 corners, and the output needs 12.9 to 19.0 us to come within 0.1 mV of its new level. A +50 mV step on vdd_out alone moves it by +37.6 to +44.5 mV (tt_27, ss_ll_m40, ff_hh_85_1v14, sf_m40, fs_85), while both pins together move it by +0.13 to +0.46 mV (-2.11 mV at fs_85). The stage-3 load (XMLOAD of fbcell_stage3) has its source on vdd_out and its gate on vbp, which the bias cell holds a fixed Vsg below vdd (vbp moves +49 mV with vdd), so the stage-3 current follows vdd - vdd_out. The figures are identical without the new filters, so the fault predates the change.
+     - No locked row fails, because every corner holds both pins at one value. Major for the four-channel array with split power sections, where 10 mV between the pins moves the baseline by about 10 mV, near 5 fC at the channel's gain.
+     - Bias the stage-3 load from vdd_out, for example with a pfet diode on vdd_out fed by its own nfet branch of the core and filtered like vbp, and add steps on vdd alone and on vdd_out alone to the supply cases. Not tried here.
+
+The cases that did not fail are listed below with their figures.
+
+- **Filter.** The filters measure 425 to 575 kohm over the corners (500 kohm at nominal resistance). vbn is held by 0.84 to 0.88 pF (0.38 to 0.50 us, corner at 320 to 415 kHz), and vbo by 0.30 pF (0.14 to 0.18 us, 0.87 to 1.17 MHz). Without the filters the lines see 11.6 to 15.1 kohm (vbn) and 25.9 to 36.8 kohm (vbo).
+- **Kickback.** At -150 fC, vbn rises 2.18 to 2.51 mV with the filter against 1.24 to 1.54 mV without it, and is back within 14 uV after 1 us. vbo moves -0.13 to -0.39 mV against -0.10 to -0.28 mV. The output peak changes by -0.15% (ff_hh_85_1v14) to +0.02%, the rise by at most 0.01 ns, and the fall is 0.07 to 0.17 ns shorter. The largest difference between the two pulses is 1.30 to 1.61 mV (0.43 to 0.59% of the peak) at 27 to 38 ns, and under 11 uV after 300 ns. The undershoot is the same or smaller with the filter, by up to 1.0 mV (fs_85).
+- **Pile-up.** Over the train, vbn before each pulse drifts down by at most 0.20 mV (ff_hh_85_1v14) against under 0.003 mV without the filter, and vbo by at most 0.013 mV. The baseline before each pulse rises by 0.013 to 0.138 mV (0.021 to 0.152 mV without the filter), and the last peak is within 0.10% of the first (0.07% without).
+- **Overload.** After -1500 fC the output is back within 1 mV of its baseline in 85 to 143 ns (81 to 140 ns without the filter) and within 0.1 mV in 588 to 789 ns (677 to 907 ns).
+- **Start-up.** From the 10 us ramp with every node at 0 V, the output comes within 1 mV of its operating point at 28.9 to 36.4 us, within 0.02 us of the unfiltered copy. vbn and vbo come within 1 mV at 19.0 to 21.9 us and 22.1 to 26.6 us, 0.12 to 0.20 us later than without the filters. At 100 us the output is within 0.036 mV of its operating point (ss_ll_m40) in both forms.
+- **Supply step.** After +50 mV on vdd, vbn is within 0.1 mV in 0.75 to 0.97 us (1.9 to 2.6 us without the filter) and within 0.01 mV in 10.8 to 16.0 us (10.6 to 15.9 us), and vbo is within 0.1 mV in 5.1 to 7.8 us (5.0 to 7.6 us). With both pins stepped the output peaks +13.9 to +19.4 mV (+15.1 to +20.7 mV without the filters) and is within 0.1 mV after 5.85 to 7.6 us.
+- **Leakage.** The kit's fet models have gate tunnelling switched off (igcmod = igbmod = 0), so ngspice puts less than 2 fV across the filters at every corner and cannot show a real leakage drop. The kit gives no leakage figure for these gates (159 um2 on vbn, 54 um2 on vbo), so a current was drawn out of each line instead. 1 nA drops 0.44 to 0.59 mV on vbn and 0.45 to 0.61 mV on vbo, and moves the output by -0.10 to -0.25 mV (fs_85). 10 nA moves it by -0.99 to -2.33 mV. Without the filters 1 nA drops 0.012 to 0.037 mV.
+- **Noise.** The filters lower ENC at every corner, by 37 to 93 e-. ss_hh_85 goes from 3000.4 to 2919.4 e- and ff_hh_85_1v14 from 2966.3 to 2873.6 e-. The bias cell's share falls from 434 to 767 e- to 51 to 107 e-, and the two new filters add 84 to 164 e- of their own (vbo the larger). A 10 by 10 um nfet gate on each line, as on vbs and vbc, cuts the filters' own share at ss_hh_85 from 144 to 68 e- but leaves ENC at 2919.8 e-, so it brings no gain.
+- **Linearity.** The deviation goes from 6.47 to 6.39% at fs_m40, 3.97 to 3.86% at tt_m40, 0.72 to 0.70% at ss_hh_85 and 2.47 to 2.58% at ff_hh_85_1v14, against the 3% limit.
+- **Mismatch.** The operating point of both forms agrees to within 1 nV at all 15 corners, because no DC current flows in the filters. Over 20 mismatch seeds at tt_27, with the filter resistors kept in the unfiltered copy so that both draw the same samples, the output of every seed is the same in both forms and its standard deviation is 4.39 mV.
