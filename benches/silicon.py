@@ -31,15 +31,6 @@ def existing(name):
 
 # KIT COEFFICIENTS
 
-def coefficient_deck(header, pending):
-    lines = ["xhigh_po temperature coefficients", f".include {header}"]
-    control = [".control", "op"]
-    for label, text in pending.items():
-        lines.append(f"V{label.upper()} {label} 0 dc {{{text[1:-1]}}}")
-        control += [f"let value = v({label})", f'echo "{label} = $&value"']
-    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
-
-
 def read_kit(header, corner, folder):
     """The body and head coefficients of the model file that the header includes, with every
     expression evaluated under that header, so the run's own resistor corner sets them."""
@@ -47,24 +38,7 @@ def read_kit(header, corner, folder):
     models = MODELS.findall(text)
     if len(models) != 1:
         raise BenchError(f"{header} includes {len(models)} resistor model files, not one")
-    written, offset = silicon.expressions(models[0])
-
-    numbers, pending = {}, {}
-    for part, values in written.items():
-        for name, value in values.items():
-            label = f"{part}_{name}"
-            if silicon.NUMBER.match(value):
-                numbers[label] = float(value)
-            elif value[0] + value[-1] in ("{}", "''") and value[1:-1].strip():
-                pending[label] = value
-            else:
-                raise BenchError(f"{models[0]}: {part} {name} = {value!r} is neither a number nor an expression")
-    if pending:
-        numbers.update(spice.run(coefficient_deck(header, pending), folder, expect=list(pending)))
-
-    parts = [silicon.Coefficients(*(numbers[f"{part}_{name}"] for name in silicon.COEFFICIENTS))
-             for part in ("body", "heads")]
-    return silicon.Kit(corner, *parts, offset)
+    return silicon.read_kit(corner, folder, path=models[0], header=text)
 
 
 # NETLIST AT SILICON VALUES

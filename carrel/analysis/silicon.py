@@ -6,6 +6,7 @@ import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
+from types import SimpleNamespace
 
 from carrel.analysis import corners, dc, noise, spice
 
@@ -163,8 +164,8 @@ def expressions(path):
 
 # EVALUATION AT A CORNER
 
-def evaluate_deck(written, corner):
-    lines = ["xhigh_po temperature coefficients", corners.header(corner).rstrip()]
+def evaluate_deck(written, corner, header=None):
+    lines = ["xhigh_po temperature coefficients", (header or corners.header(corner)).rstrip()]
     control = [".control", "op"]
     for part, values in written.items():
         for name, text in values.items():
@@ -174,11 +175,12 @@ def evaluate_deck(written, corner):
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
-def read_kit(corner, folder=None, path=None):
+def read_kit(corner, folder=None, path=None, header=None):
     """tc1, tc2 and tnom of body and heads at a corner. A plain number is read as written, and every
-    expression is evaluated by ngspice with the corner's parameters."""
+    expression is evaluated by ngspice with the corner's parameters, from carrel's own model lines
+    unless a header text is given."""
     if isinstance(corner, str):
-        corner = corners.corner(corner)
+        corner = SimpleNamespace(name=corner) if header else corners.corner(corner)
     path = Path(path) if path else corners.kit_root() / MODELS
     written, offset = expressions(path)
     numbers, pending = {}, {}
@@ -192,7 +194,7 @@ def read_kit(corner, folder=None, path=None):
                 raise SiliconError(f"{path}: {part} {name} = {text!r} is neither a number nor an expression")
     if pending:
         names = [f"{part}_{name}" for part, values in pending.items() for name in values]
-        deck = evaluate_deck(pending, corner)
+        deck = evaluate_deck(pending, corner, header)
         try:
             if folder is None:
                 with tempfile.TemporaryDirectory() as scratch:
