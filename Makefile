@@ -17,20 +17,20 @@ $(STAMP): pyproject.toml
 build: $(BUILT)
 
 $(BUILT): $(STAMP) $(SOURCES)
-	$(PY) -m carrel.build --out build
+	$(PY) -m carrel.build --out build --design designs.preamp.build
 	touch $@
 
 # Rewrites the sizing file, then regenerates the benches' nodeset, the gm/ID tables, the analysis
 # and doc/analysis.md, printing progress by run count.
 analysis: $(STAMP)
-	$(PY) -m carrel.analysis.sizing
+	$(PY) -m designs.preamp.sizing
 	$(MAKE) build
-	$(PY) -m carrel.benches.nodeset
-	$(PY) -m carrel.analysis.report --workers 8
+	$(PY) -m designs.preamp.nodeset
+	$(PY) -m designs.preamp.analysis.report --workers 8
 
 # The gain and ENC of the impulse and noise benches at tt_27 against the lcapy and hand models.
 proofs: build
-	$(PY) -m carrel.analysis.proofs
+	$(PY) -m designs.preamp.analysis.proofs
 
 unit: $(STAMP)
 	$(PY) -m pytest -q
@@ -39,7 +39,7 @@ unit: $(STAMP)
 test: build
 	@status=0; \
 	for step in "$(PY) -m pytest -q" "signoff run signoff/primitives.toml" "signoff run signoff/preamp.toml" \
-			"$(PY) -m carrel.analysis.proofs"; do \
+			"$(PY) -m designs.preamp.analysis.proofs"; do \
 		start=$$(date +%s); \
 		$$step || status=1; \
 		echo "== $$step: $$(( $$(date +%s) - start )) s"; \

@@ -3,7 +3,8 @@ import re
 import sys
 from pathlib import Path
 
-from carrel.analysis import dc, silicon, spice
+from carrel.analysis import silicon, spice
+from designs.preamp.analysis import dc
 
 MODELS = re.compile(r"^\s*\.include\s+(\S*/" + re.escape(Path(silicon.MODELS).name) + r")\s*$",
                     re.IGNORECASE | re.MULTILINE)

@@ -1,28 +1,16 @@
 import argparse
+import importlib
 from pathlib import Path
 
 from carrel.devices.cells import device_cells
-from carrel.netlist import cell_devices, channel_netlists, load_sizing, render_cell
-
-SIZING = "designs/preamp/sizing.toml"
 
 
-def design_cells(sizing_path=SIZING):
-    from designs.preamp import layout
-
-    sizing = load_sizing(sizing_path)
-    devices = cell_devices(sizing, "fbcell", sizing_path)
-    cells = {name: (None, text) for name, text in channel_netlists(sizing, sizing_path).items()}
-    cells["fbcell"] = (layout.fbcell(devices, sizing["fbcell"]["rows"]), render_cell("fbcell", devices, sizing_path))
-    return cells
-
-
-def build(root, only=None, sizing_path=SIZING):
+def write(cells, root, only=None):
+    """Every (layout, netlist) of cells into root/gds and root/netlist; a cell without a layout gets its netlist only."""
     gds = Path(root) / "gds"
     netlist = Path(root) / "netlist"
     gds.mkdir(parents=True, exist_ok=True)
     netlist.mkdir(parents=True, exist_ok=True)
-    cells = device_cells() | design_cells(sizing_path)
     for name, (canvas, schematic) in cells.items():
         if only and name not in only:
             continue
@@ -32,13 +20,22 @@ def build(root, only=None, sizing_path=SIZING):
     return sorted(cells)
 
 
+def build(root, only=None, designs=()):
+    """The library's device cells and the cells of each design, given as the name of a module whose
+    cells() returns them."""
+    cells = device_cells()
+    for name in designs:
+        cells |= importlib.import_module(name).cells()
+    return write(cells, root, only)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Build every layout and netlist into a build folder.")
     parser.add_argument("--out", default="build")
-    parser.add_argument("--sizing", default=SIZING)
+    parser.add_argument("--design", action="append", default=[], help="module of a design's cells, repeatable")
     parser.add_argument("cells", nargs="*")
     arguments = parser.parse_args()
-    for name in build(arguments.out, arguments.cells, arguments.sizing):
+    for name in build(arguments.out, arguments.cells, arguments.design):
         print(name)
 
 

@@ -19,7 +19,7 @@ First review of the plan
      - The plan's chain (Rf1 6 kohm, stage-2 gain 4, poles near 25, 60, 25 to 30 and 100 MHz) peaks at 1.22 to 1.34 mV/fC for -40 fC, under the 1.4 mV/fC floor, because the stage-2 pole was left out of the 2 mV/fC estimate.
      - binding row
      - Stage-2 gain near 6 and the target set on the peak of the full impulse response (2.0 mV/fC).
-     - carrel.analysis.channel: the charge gain is the peak of the lcapy impulse response with every pole; its stage-1 part, the peak of the cell model's pulse, is held against an ngspice transient (5.0% at tt_27 in the channel analysis). The channel figure waits for the stage-2 and stage-3 cells; then the lcapy gain proof and the impulse bench
+     - designs.preamp.analysis.channel: the charge gain is the peak of the lcapy impulse response with every pole; its stage-1 part, the peak of the cell model's pulse, is held against an ngspice transient (5.0% at tt_27 in the channel analysis). The channel figure waits for the stage-2 and stage-3 cells; then the lcapy gain proof and the impulse bench
    * - R2
      - With Rf3 = Rs3 and the stage-3 offset of the wrong sign, the output sits near 0.06 V at ff_85 and the stage-3 drain goes negative, so stage 3 is in triode.
      - binding rows
@@ -244,7 +244,7 @@ The sized channel (Miller capacitors in all three stages, Rf1 of 9 kohm, stage 2
      - No single way to the operating point is right at every corner: source stepping put 4.65 mA and a node at 76 V at ff_85, gmin stepping 4.70 mA at tt_m40, plain Newton fails on the halved copy.
      - sign-off
      - The DC table tries source stepping, gmin stepping and plain Newton in turn and takes the first solution inside the rails with under 2 mA; the pulse, noise and supply decks start from a nodeset of every node of that point. The benches of the channel need the same care.
-     - carrel.analysis.dc (tests/test_dc.py); the op bench
+     - designs.preamp.analysis.dc (tests/test_dc.py); the op bench
    * - D5
      - The signed-off fbcell_loop rows no longer describe the channel's bias: the bench's stand-in vbc gives the input device 305 to 322 mV, the channel's Vgs multiplier 185 to 224 mV.
      - sign-off

@@ -4,8 +4,10 @@ import pytest
 
 from carrel.analysis import area
 from carrel.devices import mos, resistor
-from carrel.netlist import SizingError, load_sizing
+from carrel.netlist import SizingError
 from carrel.tech import rule
+from designs.preamp.analysis import channel_area
+from designs.preamp.netlist import load_sizing
 
 SIZING = "designs/preamp/sizing.toml"
 
@@ -54,16 +56,16 @@ def test_missing_section_stops(sizing):
     broken = copy.deepcopy(sizing)
     del broken["stage2"]
     with pytest.raises(SizingError, match=r"no \[stage2\] section"):
-        area.section_areas(broken, "stage2")
+        channel_area.section_areas(broken, "stage2")
     with pytest.raises(SizingError, match=r"no \[stage2\] section"):
-        area.channel_table(broken)
+        channel_area.channel_table(broken)
 
 
 def test_missing_rows_stop(sizing):
     broken = copy.deepcopy(sizing)
     del broken["fbcell"]["rows"]["load"]
     with pytest.raises(area.AreaError, match="fbcell.rows.load"):
-        area.section_areas(broken, "fbcell")
+        channel_area.section_areas(broken, "fbcell")
 
 
 @pytest.mark.parametrize("order", [("small", "large"), ("large", "small")])
@@ -77,18 +79,18 @@ def test_total_and_largest_in_both_orders(order):
 # ALLOWANCE AND CHANNEL
 
 def test_fbcell_allowance_above_one(sizing):
-    allowance = area.allowance(sizing)
+    allowance = channel_area.allowance(sizing)
     assert allowance.ratio > 1
     assert allowance.cell == pytest.approx(allowance.devices * allowance.ratio)
 
 
 def test_main_prints_totals(capsys):
-    assert area.main(["--sizing", SIZING]) == 0
+    assert channel_area.main(["--sizing", SIZING]) == 0
     text = capsys.readouterr().out
     assert "| fbcell | load |" in text
     assert "| total |" in text
 
 
 def test_main_fails_without_sizing(tmp_path, capsys):
-    assert area.main(["--sizing", str(tmp_path / "absent.toml")]) == 1
+    assert channel_area.main(["--sizing", str(tmp_path / "absent.toml")]) == 1
     assert "FAILED" in capsys.readouterr().out

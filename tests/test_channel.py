@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from carrel.analysis import channel, poles
+from carrel.analysis import poles
+from designs.preamp.analysis import channel, gain_cell
 
 # SYNTHETIC STAGES
 
@@ -13,13 +14,13 @@ def device(gm, gds, **caps):
 
 def stage(series=0.0, feedback=4500.0):
     """A damped gain cell: plain common source and follower, with caps that keep the loop stable."""
-    values = poles.CellValues(
+    values = gain_cell.CellValues(
         mos={"input": device(8e-3, 2e-4, cgs=2e-12, cgd=1.0e-12),
              "load": device(3e-3, 2.5e-5, cdb=0.3e-12),
              "follower": device(2e-3, 5e-5, gmbs=2e-4, cgs=10e-15),
              "follower_sink": device(1e-3, 1e-5, cdb=20e-15)},
         feedback=feedback, series=series)
-    return poles.Options(cascode=False, shift=False, series=bool(series)), values
+    return gain_cell.Options(cascode=False, shift=False, series=bool(series)), values
 
 
 STAGES = [stage(), stage(series=750.0), stage(series=4500.0)]
@@ -53,7 +54,7 @@ def test_gain_unit_against_hand_number():
 def test_stage_gain_follows_its_loop_gain():
     # stage 2 of Rf/Rs = 6 gives -6 T / (1 + T), T its forward gain over the divider Rs / (Rs + Rf)
     options, values = stage(series=750.0)
-    forward = poles.loaded_gain(options, values, frequency=1.0)
+    forward = gain_cell.loaded_gain(options, values, frequency=1.0)
     loop = forward * values.series / (values.series + values.feedback)
     single = channel.transfer([stage()], 15e-12, 1e-12)(0.0).real
     double = channel.transfer([stage(), (options, values)], 15e-12, 1e-12)(0.0).real

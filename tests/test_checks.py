@@ -4,7 +4,9 @@ import shutil
 import numpy
 import pytest
 
-from carrel.analysis import checks, corners, poles
+from carrel.analysis import checks
+from designs import preamp
+from designs.preamp.analysis import cell_checks
 
 # COMPARISON
 
@@ -131,24 +133,24 @@ def simulator():
 
 @pytest.mark.parametrize("corner", ["tt_27", "sf_85"])
 def test_loaded_gain_against_the_bench(simulator, tmp_path, corner):
-    comparison = checks.loaded_gain(corners.corner(corner), tmp_path)
+    comparison = cell_checks.loaded_gain(preamp.corner(corner), tmp_path)
     assert comparison.passed, comparison.line()
 
 
 def test_input_impedance_against_ac(simulator, tmp_path):
-    comparison = checks.input_impedance(corners.corner("tt_27"), tmp_path)
+    comparison = cell_checks.input_impedance(preamp.corner("tt_27"), tmp_path)
     assert comparison.passed, comparison.line()
 
 
 def test_closed_loop_poles_against_ac(simulator, tmp_path):
-    comparisons, misfit, _ = checks.closed_loop_poles(corners.corner("tt_27"), tmp_path)
+    comparisons, misfit, _ = cell_checks.closed_loop_poles(preamp.corner("tt_27"), tmp_path)
     assert misfit <= checks.FIT_ERROR
     assert any(comparison.figure.endswith("Q") for comparison in comparisons)
     checks.require(comparisons)
 
 
 def test_impulse_peak_against_transient(simulator, tmp_path):
-    comparison = checks.impulse_peak(corners.corner("tt_27"), tmp_path)
+    comparison = cell_checks.impulse_peak(preamp.corner("tt_27"), tmp_path)
     assert comparison.passed, comparison.line()
 
 

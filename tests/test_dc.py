@@ -1,7 +1,9 @@
 import pytest
 
-from carrel.analysis import corners, dc, opoint, spice
-from carrel.build import build
+from carrel.analysis import corners, opoint, spice
+from designs import preamp
+from designs.preamp.analysis import dc
+from designs.preamp.build import build
 
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
@@ -50,14 +52,14 @@ def test_missing_device_fails():
 
 
 def test_missing_figure_fails():
-    corner = corners.corner("tt_27")
+    corner = preamp.corner("tt_27")
     with pytest.raises(dc.ChannelError, match="no supply_vdd"):
         dc.read(corner, {"supply_vdd_out": 0.0} | {f"node_{label}": 0.5 for label in dc.NODES}, [])
 
 
 def test_missing_node_fails():
     with pytest.raises(dc.ChannelError, match="no node_in"):
-        dc.read(corners.corner("tt_27"), {"supply_vdd": 1e-3, "supply_vdd_out": 0.0}, [])
+        dc.read(preamp.corner("tt_27"), {"supply_vdd": 1e-3, "supply_vdd_out": 0.0}, [])
 
 
 def test_missing_ramp_node_fails():
@@ -167,9 +169,9 @@ def test_stage_two_output_against_its_resistors(typical, netlist, tmp_path):
     text = netlist.read_text()
     passives = [(f"xdut.xstage2.{instance.name}", instance) for instance in opoint.instances(text, "fbcell_stage2")
                 if instance.kind == "resistor"]
-    deck = ("resistor copies\n" + corners.header(corners.corner("tt_27")) + opoint.passive_copies(passives)
+    deck = ("resistor copies\n" + corners.header(preamp.corner("tt_27")) + opoint.passive_copies(passives)
             + opoint.control([], passives))
-    found = opoint.read(spice.run(deck, tmp_path), corners.corner("tt_27"), [], passives).resistors
+    found = opoint.read(spice.run(deck, tmp_path), preamp.corner("tt_27"), [], passives).resistors
     feedback = sum(value for path, value in found.items() if "xrfeedback" in path)
     series = sum(value for path, value in found.items() if "xrseries" in path)
     nodes = typical.nodes

@@ -3,8 +3,9 @@ import re
 
 import pytest
 
-from carrel.netlist import (CHANNEL_NAME, CHANNEL_PINS, SizingError, cell_pins, channel_netlists, load_sizing,
-                            render_cell, section)
+from carrel.netlist import SizingError
+from designs.preamp.netlist import (CHANNEL_NAME, CHANNEL_PINS, cell_pins, channel_netlists, load_sizing, render_cell,
+                                     section)
 
 SIZING = "designs/preamp/sizing.toml"
 

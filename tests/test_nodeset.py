@@ -1,6 +1,6 @@
 import pytest
 
-from carrel.benches import nodeset
+from designs.preamp import nodeset
 
 
 def test_committed_nodeset_is_the_generated_one():

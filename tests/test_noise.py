@@ -6,7 +6,9 @@ import numpy
 import pytest
 import sympy
 
-from carrel.analysis import bench, corners, noise, opoint, poles, spice
+from carrel.analysis import corners, noise, opoint, poles, spice
+from designs import preamp
+from designs.preamp.analysis import bench, gain_cell, stage_noise
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -25,13 +27,13 @@ def need_ngspice():
 @pytest.fixture(scope="module")
 def measurement(tmp_path_factory):
     need_ngspice()
-    return noise.measure("tt_27", tmp_path_factory.mktemp("noise"))
+    return stage_noise.measure("tt_27", tmp_path_factory.mktemp("noise"))
 
 
 @pytest.fixture(scope="module")
 def point(tmp_path_factory):
     need_ngspice()
-    return bench.operating_point(corners.corner("tt_27"), tmp_path_factory.mktemp("point"))
+    return bench.operating_point(preamp.corner("tt_27"), tmp_path_factory.mktemp("point"))
 
 
 def test_hand_formula_matches_ngspice_tt_27(measurement):
@@ -53,8 +55,8 @@ def test_resistor_terms_match_ngspice_tt_27(measurement):
 
 def test_network_matches_poles(point):
     values = bench.values(point)
-    response = poles.closed_loop(bench.OPTIONS, values, 15e-12)
-    network = noise.stage_network(values, 15e-12)
+    response = gain_cell.closed_loop(bench.OPTIONS, values, 15e-12)
+    network = stage_noise.stage_network(values, 15e-12)
     frequencies = numpy.array([1e3, 1e6, 3e7, 1e9])
     expected = numpy.array([response(frequency) for frequency in frequencies])
     assert numpy.allclose(network.between("in", poles.GROUND)(frequencies), expected, rtol=1e-6)
@@ -245,7 +247,7 @@ def test_unknown_subcircuit_fails():
 def test_body_is_the_value_less_both_heads(tmp_path):
     need_ngspice()
     instance, = opoint.instances("XR1 a b 0 sky130_fd_pr__res_xhigh_po_1p41 l=0.73\n")
-    heads = noise.read_heads([instance], corners.corner("tt_27"), tmp_path)
+    heads = noise.read_heads([instance], preamp.corner("tt_27"), tmp_path)
     head = 188.2 / (1.41 - 0.056 + 1.41)        # kit: rhead0 = 188.2 / (weff + 1.41), weff = w - 0.056 at tt
     assert heads[noise.head_key(instance)] == pytest.approx(2 * head, rel=1e-4)
     stand_in, = noise.body_stand_ins("deck\n" + "XR1 a b 0 sky130_fd_pr__res_xhigh_po_1p41 l=0.73\n",
@@ -256,7 +258,7 @@ def test_body_is_the_value_less_both_heads(tmp_path):
 
 def test_stand_in_gives_four_kt_r(tmp_path):
     need_ngspice()
-    corner = corners.corner("tt_27")
+    corner = preamp.corner("tt_27")
     circuit = "XR1 kit 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=3.014\nIKIT 0 kit dc 1u ac 1\n"
     value = spice.run("value\n" + corners.header(corner) + circuit
                       + ".control\nop\nlet ohms = v(kit) / 1u\necho \"ohms = $&ohms\"\n.endc\n.end\n",

@@ -2,17 +2,21 @@ import math
 
 import pytest
 
-from carrel.analysis import corners, dc
+from carrel.analysis import corners
 from carrel.benches import noise as bench
+from designs import preamp
+from designs.preamp.analysis import dc
 
-TEMPLATE = bench.DECK.read_text()
+DECK = preamp.ROOT / "benches/noise.sp"
+TEMPLATE = DECK.read_text()
+ARGUMENTS = ["--deck", str(DECK), "--cell", dc.CELL]
 
 
 def environment(tmp_path, header=True, netlist=True):
     values = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "tt_27"}
     if header:
         path = tmp_path / "header.spice"
-        path.write_text(corners.header(corners.corner("tt_27")) + ".param cdet=15p\n.param cload=1p\n")
+        path.write_text(corners.header(preamp.corner("tt_27")) + ".param cdet=15p\n.param cload=1p\n")
         values["SIGNOFF_HEADER"] = str(path)
     if netlist:
         values["SIGNOFF_NETLIST"] = str(dc.NETLIST)
@@ -53,16 +57,16 @@ def test_marker_after_the_control_block_fails():
 def test_missing_inputs_fail(tmp_path, monkeypatch, header, netlist):
     values = environment(tmp_path, header, netlist)
     with pytest.raises(bench.BenchError):
-        bench.run(values)
+        bench.run(values, TEMPLATE, dc.CELL)
     monkeypatch.setattr(bench.os, "environ", values)
-    assert bench.main() == 1
+    assert bench.main(ARGUMENTS) == 1
 
 
 def test_a_netlist_that_is_not_there_fails(tmp_path):
     values = environment(tmp_path)
     values["SIGNOFF_NETLIST"] = str(tmp_path / "missing.spice")
     with pytest.raises(bench.BenchError):
-        bench.run(values)
+        bench.run(values, TEMPLATE, dc.CELL)
 
 
 def test_a_garbled_netlist_fails(tmp_path, monkeypatch):
@@ -71,13 +75,13 @@ def test_a_garbled_netlist_fails(tmp_path, monkeypatch):
     values = environment(tmp_path)
     values["SIGNOFF_NETLIST"] = str(garbled)
     monkeypatch.setattr(bench.os, "environ", values)
-    assert bench.main() == 1
+    assert bench.main(ARGUMENTS) == 1
 
 
 # THE CHANNEL AT TT_27
 
 def test_every_body_has_a_stand_in_and_the_parts_add_up(tmp_path):
-    figures, parts = bench.run(environment(tmp_path))
+    figures, parts = bench.run(environment(tmp_path), TEMPLATE, dc.CELL)
     bodies = [name for name in parts if name.split(".")[-1].startswith("xr")]
     assert len(bodies) == sum(1 for line in dc.NETLIST.read_text().splitlines()
                               if "res_xhigh_po" in line and line.startswith("XR"))

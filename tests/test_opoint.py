@@ -1,6 +1,7 @@
 import pytest
 
 from carrel.analysis import corners, opoint, spice
+from designs import preamp
 
 CELL = """* cell
 .subckt pair in out vss
@@ -59,7 +60,7 @@ def parsed():
 
 def test_read_takes_every_value():
     devices, passives = parsed()
-    point = opoint.read(values(devices, passives), corners.corner("tt_27"), devices, passives)
+    point = opoint.read(values(devices, passives), preamp.corner("tt_27"), devices, passives)
     assert point.mos["xdut.xma"]["gm"] == 1e-3
     assert point.resistors == {"xdut.xra": 1000.0}
     assert point.capacitors == {"xdut.xca": 1000.0}
@@ -68,20 +69,20 @@ def test_read_takes_every_value():
 def test_missing_value_fails():
     devices, passives = parsed()
     with pytest.raises(opoint.OperatingPointError, match="no gds"):
-        opoint.read(values(devices, passives, drop="xdut_xma__gds"), corners.corner("tt_27"), devices, passives)
+        opoint.read(values(devices, passives, drop="xdut_xma__gds"), preamp.corner("tt_27"), devices, passives)
 
 
 def test_missing_passive_fails():
     devices, passives = parsed()
     with pytest.raises(opoint.OperatingPointError, match="xdut.xca"):
-        opoint.read(values(devices, passives, drop="passive_1"), corners.corner("tt_27"), devices, passives)
+        opoint.read(values(devices, passives, drop="passive_1"), preamp.corner("tt_27"), devices, passives)
 
 
 @pytest.mark.parametrize("value", [0.0, -5.0])
 def test_passive_that_is_not_positive_fails(value):
     devices, passives = parsed()
     with pytest.raises(opoint.OperatingPointError, match="not a positive"):
-        opoint.read(values(devices, passives, change={"passive_0": value}), corners.corner("tt_27"), devices,
+        opoint.read(values(devices, passives, change={"passive_0": value}), preamp.corner("tt_27"), devices,
                     passives)
 
 
@@ -148,13 +149,13 @@ def test_run_many_reports_every_failure(tmp_path):
 
 
 def test_locked_corners_are_read_in_order():
-    names = [corner.name for corner in corners.locked_corners()]
+    names = [corner.name for corner in preamp.locked_corners()]
     assert len(names) == 15 and names[0] == "tt_27" and "ff_hh_85_1v14" in names
 
 
 def test_unknown_corner_fails():
     with pytest.raises(corners.CornerError, match="nokit_corner"):
-        corners.corner("nokit_corner")
+        preamp.corner("nokit_corner")
 
 
 def test_unknown_process_fails():
@@ -163,7 +164,7 @@ def test_unknown_process_fails():
 
 
 def test_header_names_the_passive_corner():
-    header = corners.header(corners.corner("ss_hh_85"))
+    header = corners.header(preamp.corner("ss_hh_85"))
     assert "parameters_fet_ss.spice" in header and "parameters_res_high.spice" in header
     assert "res_high__cap_high.spice" in header and ".temp 85" in header
 
@@ -171,4 +172,4 @@ def test_header_names_the_passive_corner():
 def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(corners.CornerError, match="no sky130A model library"):
-        corners.header(corners.corner("tt_27"))
+        corners.header(preamp.corner("tt_27"))

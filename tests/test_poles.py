@@ -5,6 +5,7 @@ import pytest
 import sympy
 
 from carrel.analysis import poles
+from designs.preamp.analysis import gain_cell
 
 # SYNTHETIC CELL
 
@@ -14,7 +15,7 @@ def device(gm, gds, **caps):
 
 def plain_values(**changes):
     """A cell without cascode or shift, with round numbers a hand calculation can follow."""
-    values = poles.CellValues(
+    values = gain_cell.CellValues(
         mos={"input": device(8e-3, 2e-4, cgs=2e-12, cgd=0.3e-12),
              "load": device(3e-3, 2.5e-5, cdb=0.2e-12),
              "follower": device(1e-3, 5e-5, gmbs=1e-4, cgs=5e-15),
@@ -25,7 +26,7 @@ def plain_values(**changes):
     return values
 
 
-PLAIN = poles.Options(cascode=False, shift=False)
+PLAIN = gain_cell.Options(cascode=False, shift=False)
 
 
 def hand_forward_gain(values):
@@ -39,30 +40,30 @@ def hand_forward_gain(values):
 
 def test_forward_gain_matches_hand_formula():
     values = plain_values()
-    elements, numbers = poles.cell(PLAIN, values)
+    elements, numbers = gain_cell.elements(PLAIN, values)
     gain = poles.transfer(elements, numbers, "in", "out", driven_voltage=True)(0.0)
     assert gain.real == pytest.approx(hand_forward_gain(values), rel=1e-9)
     assert gain.real < 0
-    assert poles.loaded_gain(PLAIN, values, frequency=1.0) == pytest.approx(abs(hand_forward_gain(values)), rel=1e-6)
+    assert gain_cell.loaded_gain(PLAIN, values, frequency=1.0) == pytest.approx(abs(hand_forward_gain(values)), rel=1e-6)
 
 
 def test_closed_loop_dc_is_feedback_resistor_times_loop_share():
     values = plain_values()
     forward = hand_forward_gain(values)
-    closed = poles.closed_loop(PLAIN, values, 15e-12)(0.0)
+    closed = gain_cell.closed_loop(PLAIN, values, 15e-12)(0.0)
     assert closed.real == pytest.approx(values.feedback * forward / (1 - forward), rel=1e-9)
 
 
 def test_input_impedance_at_dc():
     values = plain_values()
     forward = hand_forward_gain(values)
-    assert poles.input_impedance(PLAIN, values, frequency=0.0) == pytest.approx(
+    assert gain_cell.input_impedance(PLAIN, values, frequency=0.0) == pytest.approx(
         values.feedback / (1 - forward), rel=1e-9)
 
 
 def test_symbolic_and_numeric_solves_agree():
     values = plain_values()
-    elements, numbers = poles.cell(PLAIN, values)
+    elements, numbers = gain_cell.elements(PLAIN, values)
     symbol = sympy.Symbol("cdet")
     elements.append(poles.Element("C", "in", poles.GROUND, symbol))
     numbers[symbol] = 15e-12
@@ -77,30 +78,30 @@ def test_full_cell_has_every_node():
     values.mos["cascode"] = device(7.5e-3, 1.6e-4, gmbs=1e-3)
     values.mos["shift_sink"] = device(8e-5, 1e-6)
     values.bias = {"vbc": poles.Bias(2e-4, 1e-12, 38e3), "vbp": poles.Bias(3e-4)}
-    elements, _ = poles.cell(poles.Options(miller=True), values)
+    elements, _ = gain_cell.elements(gain_cell.Options(miller=True), values)
     assert set(poles.nodes_of(elements)) == {"in", "mid", "drain", "gate", "out", "vbc", "vbc_source", "vbp"}
 
 
 def test_missing_device_fails():
     with pytest.raises(poles.ModelError, match="cascode"):
-        poles.cell(poles.Options(), plain_values())
+        gain_cell.elements(gain_cell.Options(), plain_values())
 
 
 def test_missing_resistor_fails():
     with pytest.raises(poles.ModelError, match="feedback"):
-        poles.cell(PLAIN, plain_values(feedback=0.0))
+        gain_cell.elements(PLAIN, plain_values(feedback=0.0))
 
 
 def test_nan_value_fails():
     values = plain_values()
     values.mos["input"] = device(float("nan"), 2e-4)
     with pytest.raises(poles.ModelError, match="finite"):
-        poles.closed_loop(PLAIN, values, 15e-12)
+        gain_cell.closed_loop(PLAIN, values, 15e-12)
 
 
 def test_bias_without_conductance_fails():
     with pytest.raises(poles.ModelError, match="vbp"):
-        poles.cell(PLAIN, plain_values(bias={"vbp": poles.Bias(0.0)}))
+        gain_cell.elements(PLAIN, plain_values(bias={"vbp": poles.Bias(0.0)}))
 
 
 # POLES

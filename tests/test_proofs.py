@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 import sympy
 
-from carrel.analysis import channel, dc, noise, opoint, poles, proofs
+from carrel.analysis import noise, opoint, poles
+from designs.preamp.analysis import channel, dc, gain_cell, proofs
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/proofs"
@@ -221,7 +222,7 @@ def test_stage_options_follow_the_netlist():
                              "xstage2.xmoffset"],
                         resistors=["xstage2.xrfeedback0", "xstage2.xrseries0", "xstage2.xrseries1"],
                         capacitors=["xstage2.xcmiller"])
-    assert proofs.stage_options(values, 2) == poles.Options(cascode=False, shift=False, miller=True, series=True,
+    assert proofs.stage_options(values, 2) == gain_cell.Options(cascode=False, shift=False, miller=True, series=True,
                                                             offset=True)
 
 
@@ -272,7 +273,7 @@ def test_missing_bias_device_fails():
 # MODEL CHANGES BEHIND THE PROOF
 
 def cell_values(offset=None):
-    values = poles.CellValues(
+    values = gain_cell.CellValues(
         mos={"input": poles.Mos(8e-3, 2e-4, cgs=2e-12, cgd=0.3e-12), "load": poles.Mos(3e-3, 2.5e-5, cdb=0.2e-12),
              "follower": poles.Mos(1e-3, 5e-5, gmbs=1e-4, cgs=5e-15), "follower_sink": poles.Mos(1e-3, 1e-5, cdb=5e-15)},
         feedback=4500.0, rload=1000.0)
@@ -283,23 +284,23 @@ def cell_values(offset=None):
 
 def test_offset_sink_loads_the_input_node():
     # the sink's gds sits beside Rf / (1 - A) at the input, and A is measured with the input driven
-    plain = poles.Options(cascode=False, shift=False)
-    with_offset = poles.Options(cascode=False, shift=False, offset=True)
-    forward = -poles.loaded_gain(plain, cell_values(), frequency=0.0)
+    plain = gain_cell.Options(cascode=False, shift=False)
+    with_offset = gain_cell.Options(cascode=False, shift=False, offset=True)
+    forward = -gain_cell.loaded_gain(plain, cell_values(), frequency=0.0)
     expected = 1 / (2e-5 + (1 - forward) / 4500.0)
-    found = poles.input_impedance(with_offset, cell_values(poles.Mos(1e-4, 2e-5)), frequency=0.0)
+    found = gain_cell.input_impedance(with_offset, cell_values(poles.Mos(1e-4, 2e-5)), frequency=0.0)
     assert found == pytest.approx(expected, rel=1e-9)
-    assert poles.device_nodes(with_offset, "s2_")["offset"] == ("s2_in", poles.GROUND)
+    assert gain_cell.device_nodes(with_offset, "s2_")["offset"] == ("s2_in", poles.GROUND)
 
 
 def test_offset_option_without_its_device_fails():
     with pytest.raises(poles.ModelError, match="offset"):
-        poles.cell(poles.Options(cascode=False, shift=False, offset=True), cell_values())
+        gain_cell.elements(gain_cell.Options(cascode=False, shift=False, offset=True), cell_values())
 
 
 def three_stages():
-    first = (poles.Options(cascode=False, shift=False, miller=True), cell_values())
-    later = poles.Options(cascode=False, shift=False, miller=True, series=True)
+    first = (gain_cell.Options(cascode=False, shift=False, miller=True), cell_values())
+    later = gain_cell.Options(cascode=False, shift=False, miller=True, series=True)
     second, third = cell_values(), cell_values()
     for values in (first[1], second, third):
         values.miller, values.rload = 0.3e-12, math.inf

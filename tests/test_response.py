@@ -2,8 +2,9 @@ import math
 
 import pytest
 
-from carrel.analysis import response
-from carrel.analysis.response import Pulse, ResponseError, linearity, read_pulses, source_of
+from carrel.analysis.noise import NoiseError, source_of
+from designs.preamp.analysis import response
+from designs.preamp.analysis.response import Pulse, ResponseError, linearity, read_pulses
 
 
 # LINEARITY
@@ -84,12 +85,18 @@ def test_kit_instances_end_the_path(generator, source):
 
 @pytest.mark.parametrize("generator", ["m.xdut.msky130_fd_pr__nfet_01v8_lvt.id", "m.x1.xmin.id"])
 def test_generator_outside_the_channel_fails(generator):
-    with pytest.raises(ResponseError):
+    with pytest.raises(NoiseError):
         source_of(generator, {})
 
 
+def test_sources_below_another_instance():
+    assert source_of("m.x1.xmin.msky130_fd_pr__nfet_01v8_lvt.id", {}, dut="x1") == "xmin"
+    with pytest.raises(NoiseError):
+        source_of("m.xdut.xmin.msky130_fd_pr__nfet_01v8_lvt.id", {}, dut="x1")
+
+
 def test_unknown_generator_fails():
-    with pytest.raises(ResponseError, match="belongs to no device"):
+    with pytest.raises(NoiseError, match="belongs to no device"):
         source_of("vbody7_thermal", {})
 
 
@@ -115,7 +122,7 @@ def test_odd_rf1_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    from carrel.build import build
+    from designs.preamp.build import build
     root = tmp_path_factory.mktemp("build")
     build(root, only=["preamp_channel"])
     return root / "netlist/preamp_channel.spice"
@@ -124,8 +131,10 @@ def netlist(tmp_path_factory):
 def test_pulse_deck_against_a_single_charge_and_the_operating_point(netlist, tmp_path):
     """The five-charge deck's -40 fC pulse and supply against a deck of that charge alone and the
     DC table's operating point, at tt_27."""
-    from carrel.analysis import corners, dc, spice
-    corner = corners.corner("tt_27")
+    from carrel.analysis import spice
+    from designs import preamp
+    from designs.preamp.analysis import dc
+    corner = preamp.corner("tt_27")
     charges = (-5e-15, -40e-15)
     both = spice.run(response.pulse_deck(corner, netlist, charges), tmp_path / "both")
     alone = spice.run(response.pulse_deck(corner, netlist, (-40e-15,)), tmp_path / "alone")

@@ -4,9 +4,10 @@ from dataclasses import astuple
 
 import pytest
 
-from carrel import build
 from carrel.analysis import corners, noise, opoint, silicon, spice
-from carrel.netlist import channel_netlists, load_sizing
+from designs import preamp
+from designs.preamp import build
+from designs.preamp.netlist import channel_netlists, load_sizing
 
 KINDS = ("XWIDE a 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=0.73",
          "XNARROW b 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=17")
@@ -36,9 +37,14 @@ def channel_text():
 
 # COEFFICIENTS
 
+def test_corner_name_without_a_header_fails(tmp_path):
+    with pytest.raises(silicon.SiliconError, match="need a header text"):
+        silicon.read_kit("tt_85", tmp_path)
+
+
 def test_coefficients_at_nominal_resistance(tmp_path):
     need_ngspice()
-    kit = silicon.read_kit("tt_85", tmp_path)
+    kit = silicon.read_kit(preamp.corner("tt_85"), tmp_path)
     assert astuple(kit.body) == pytest.approx((-1.47e-3 - 5e-7 * 2000, 2.7e-6, 25), rel=1e-5)
     assert astuple(kit.heads) == pytest.approx((-4.3e-4, -1.3e-5, 25), rel=1e-5)
     assert kit.length_offset == pytest.approx(0.0592)
@@ -46,7 +52,7 @@ def test_coefficients_at_nominal_resistance(tmp_path):
 
 def test_body_coefficient_follows_the_resistor_corner(tmp_path):
     need_ngspice()
-    kit = silicon.read_kit("ss_hh_85", tmp_path)
+    kit = silicon.read_kit(preamp.corner("ss_hh_85"), tmp_path)
     assert kit.body.tc1 == pytest.approx(-1.47e-3 - 5e-7 * 2300, rel=1e-5)
 
 
@@ -62,12 +68,12 @@ def test_garbled_kit_fails(tmp_path, old, new, message):
     need_ngspice()
     path = kit_copy(tmp_path, old, new)
     with pytest.raises(silicon.SiliconError, match=re.escape(message)):
-        silicon.read_kit("tt_85", tmp_path / "run", path)
+        silicon.read_kit(preamp.corner("tt_85"), tmp_path / "run", path)
 
 
 def test_missing_kit_file_fails(tmp_path):
     with pytest.raises(silicon.SiliconError, match="no kit model file"):
-        silicon.read_kit("tt_85", tmp_path, tmp_path / "nokit/models_resistors.spice")
+        silicon.read_kit(preamp.corner("tt_85"), tmp_path, tmp_path / "nokit/models_resistors.spice")
 
 
 # FACTOR
@@ -82,7 +88,7 @@ def test_factor_is_one_at_tnom_and_the_body_factor_without_heads():
 @pytest.mark.parametrize("temperature", sorted(TEMPERATURE_CORNERS))
 def test_ngspice_resistance_stands_in_the_factor(tmp_path, temperature):
     need_ngspice()
-    corner = corners.corner(TEMPERATURE_CORNERS[temperature])
+    corner = preamp.corner(TEMPERATURE_CORNERS[temperature])
     kit = silicon.read_kit(corner, tmp_path / "kit")
     plain = "\n".join(KINDS) + "\n"
     measured = silicon.kinds(opoint.instances(plain), corner, kit, tmp_path / "kinds")
@@ -108,7 +114,7 @@ def test_rewrite_touches_only_the_xhigh_po_lines(channel_text):
     kit = silicon.Kit("tt_85", silicon.Coefficients(-2.47e-3, 2.7e-6, 25), silicon.Coefficients(-4.3e-4, -1.3e-5, 25),
                       0.0592)
     scale = kit.body.scale(85)
-    rewritten = silicon.silicon_netlist(channel_text, 85, corners.corner("tt_85"), kit=kit)
+    rewritten = silicon.silicon_netlist(channel_text, 85, preamp.corner("tt_85"), kit=kit)
     before, after = channel_text.split("\n"), rewritten.split("\n")
     assert len(after) == len(before)
     changed = [index for index, (old, new) in enumerate(zip(before, after)) if old != new]
@@ -126,7 +132,7 @@ def test_rewrite_touches_only_the_xhigh_po_lines(channel_text):
 def test_rewrite_follows_continuation_lines():
     kit = silicon.Kit("tt_85", silicon.Coefficients(-2.47e-3, 0, 25), silicon.Coefficients(0, 0, 25), 0.0592)
     text = "XR1 a b 0 sky130_fd_pr__res_xhigh_po_0p69\n+ l=7.02\nRPLAIN a b l=7.02\n"
-    rewritten = silicon.silicon_netlist(text, 85, corners.corner("tt_85"), kit=kit).split("\n")
+    rewritten = silicon.silicon_netlist(text, 85, preamp.corner("tt_85"), kit=kit).split("\n")
     assert rewritten[0] == "XR1 a b 0 sky130_fd_pr__res_xhigh_po_0p69"
     assert rewritten[1] == f"+ l={0.0592 + (7.02 - 0.0592) * (1 - 2.47e-3 * 60):.6g}"
     assert rewritten[2:] == ["RPLAIN a b l=7.02", ""]
@@ -138,4 +144,4 @@ def test_rewrite_follows_continuation_lines():
 def test_rewrite_without_one_numeric_length_fails(line):
     kit = silicon.Kit("tt_85", silicon.Coefficients(-2.47e-3, 0, 25), silicon.Coefficients(0, 0, 25), 0.0592)
     with pytest.raises(silicon.SiliconError, match="l="):
-        silicon.silicon_netlist(line + "\n", 85, corners.corner("tt_85"), kit=kit)
+        silicon.silicon_netlist(line + "\n", 85, preamp.corner("tt_85"), kit=kit)

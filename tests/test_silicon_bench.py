@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from carrel.analysis import corners, spice
+from designs import preamp
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -37,12 +38,12 @@ def need(path):
 def header(folder, corner="tt_85"):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "header.spice"
-    path.write_text(corners.header(corners.corner(corner)))
+    path.write_text(corners.header(preamp.corner(corner)))
     return path
 
 
 def run(folder, netlist, corner="tt_85", drop=()):
-    settings = {"SIGNOFF_CORNER": corner, "SIGNOFF_TEMP": f"{corners.corner(corner).temp:g}",
+    settings = {"SIGNOFF_CORNER": corner, "SIGNOFF_TEMP": f"{preamp.corner(corner).temp:g}",
                 "SIGNOFF_DIR": str(folder / "run"), "SIGNOFF_HEADER": str(header(folder, corner)),
                 "SIGNOFF_NETLIST": str(netlist)}
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
@@ -102,7 +103,7 @@ def test_header_sets_the_resistor_corner(tmp_path):
 
 @pytest.mark.parametrize("count", [0, 2])
 def test_header_without_one_resistor_model_file_fails(tmp_path, count):
-    text = corners.header(corners.corner("tt_85"))
+    text = corners.header(preamp.corner("tt_85"))
     line = next(line for line in text.splitlines() if line.endswith("/models_resistors.spice"))
     path = tmp_path / "header.spice"
     path.write_text(text.replace(line + "\n", (line + "\n") * count))

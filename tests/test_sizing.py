@@ -1,7 +1,7 @@
 import pytest
 
-from carrel.analysis import sizing
-from carrel.analysis.sizing import Capacitor, DesignError, Resistor, segment_length
+from designs.preamp import sizing
+from designs.preamp.sizing import Capacitor, DesignError, Resistor, segment_length
 
 
 def test_committed_sizing_is_what_the_script_writes(tmp_path):

@@ -4,7 +4,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff/preamp.limits.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 85)
 LEVELS = {"nominal": "nom", "high": "high", "low": "low"}
@@ -39,7 +38,7 @@ def kit_root():
     return root
 
 
-def locked_corners(path=LIMITS):
+def locked_corners(path):
     """The corners of the specification, in its order."""
     with open(path, "rb") as handle:
         entries = tomllib.load(handle).get("corner", [])
@@ -49,7 +48,7 @@ def locked_corners(path=LIMITS):
                    entry.get("res", "nominal"), entry.get("cap", "nominal")) for entry in entries]
 
 
-def corner(name, path=LIMITS):
+def corner(name, path):
     for candidate in locked_corners(path):
         if candidate.name == name:
             return candidate

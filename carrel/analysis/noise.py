@@ -1,15 +1,12 @@
-import argparse
 import math
 import re
-import sys
 from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
-import sympy
 
-from carrel.analysis import bench, corners, opoint, poles, spice
+from carrel.analysis import corners, opoint, spice
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
@@ -20,8 +17,6 @@ HAND_POINTS = 200                       # per decade, trapezoid over f
 SPICE_POINTS = 50                       # per decade of the ngspice .noise
 TOLERANCE = 0.25                        # on rms, per judged group and on ENC
 SHARE_FLOOR = 0.05                      # of total output power; smaller groups are listed only
-CHARGE = bench.CHARGE
-TRANSIENT = (20e-12, 150e-9)            # step, stop
 FLICKER_AT = (1e3, 1e6)                 # Hz, the two points of the flicker law
 
 XHIGH_PO = re.compile(r"^sky130_fd_pr__res_xhigh_po(_\dp\d\d)?$")
@@ -73,7 +68,7 @@ def shares(terms, points=HAND_POINTS):
     return [Share(term.name, term.devices, output_power(term, frequencies)) for term in terms]
 
 
-def per_electron(peak, charge=CHARGE):
+def per_electron(peak, charge):
     if not (math.isfinite(peak) and peak != 0):
         raise NoiseError(f"the pulse peak {peak!r} is no usable number")
     return abs(peak) / (abs(charge) / ELECTRON)
@@ -113,6 +108,10 @@ def four_kt(temperature):
 
 def white(level):
     return lambda frequencies: numpy.full(numpy.shape(frequencies), level)
+
+
+def combined(*densities):
+    return lambda frequencies: sum(density(frequencies) for density in densities)
 
 
 @dataclass(frozen=True)
@@ -162,12 +161,11 @@ def device_noise_deck(devices, corner):
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
-def noise_devices(point, netlist=bench.NETLIST, cell=bench.CELL, circuit_text=None, dut=bench.DUT):
-    """(path, instance, operating values) of every MOS of the operating point, from the cell and the bench."""
+def noise_devices(point, netlist, cell, circuit_text, dut="xdut"):
+    """(path, instance, operating values) of every MOS of the operating point, from the cell placed at
+    dut and the bench's own circuit text."""
     instances = {f"{dut}.{instance.name}": instance
                  for instance in opoint.instances(Path(netlist).read_text(), cell) if instance.kind == "mos"}
-    if circuit_text is None:
-        circuit_text = opoint.bench_circuit(Path(bench.BENCH).read_text())[1]
     instances.update({instance.name: instance for instance in opoint.instances(circuit_text)
                       if instance.kind == "mos"})
     devices = []
@@ -198,78 +196,12 @@ def parse_device_noise(devices, found):
     return noise
 
 
-def read_device_noise(point, corner, folder, **where):
+def read_device_noise(point, corner, folder, netlist, cell, circuit_text, dut="xdut"):
     """White and flicker drain-current noise of every MOS of the operating point, read from the kit model's
     generators (id and 1overf) in one ngspice .noise of single-device copies at the same bias."""
-    devices = noise_devices(point, **where)
+    devices = noise_devices(point, netlist, cell, circuit_text, dut)
     found = spice.run(device_noise_deck(devices, corner), folder, expect=device_noise_names(devices))
     return parse_device_noise(devices, found)
-
-
-# STAGE 1 WITH ITS BENCH
-
-CHAINS = {"shift": ("xrshift", "drain", "gate"), "feedback": ("xrfeedback", "out", "in")}
-
-
-def stage_network(values, cdet, options=bench.OPTIONS):
-    elements, numbers = poles.cell(options, values)
-    symbol = sympy.Symbol("cdet", positive=True)
-    elements.append(poles.Element("C", "in", poles.GROUND, symbol))
-    numbers[symbol] = cdet
-    return poles.Network(elements, numbers)
-
-
-def combined(*densities):
-    return lambda frequencies: sum(density(frequencies) for density in densities)
-
-
-def stage_terms(point, corner, device_noise, cdet=15e-12, options=bench.OPTIONS, dut=bench.DUT, load=bench.LOAD,
-                references=bench.REFERENCES, values=None):
-    """Noise terms of the stage-1 cell in the fbcell_loop bench closed with cdet, and the cell values.
-    Without references (and values whose bias nodes are AC ground) the bias adds no noise."""
-    if values is None:
-        values = bench.values(point)
-    network = stage_network(values, cdet, options)
-    kt = four_kt(corner.temp)
-    terms = []
-
-    # channel noise of the cell
-    for role, (drain, source) in poles.device_nodes(options).items():
-        path = f"{dut}.{poles.MOS_ROLES[role]}"
-        device = device_noise[path]
-        transfer = network.between(drain, source)
-        if role == "input":
-            terms.append(Term("input", (path,), white(device.white), transfer))
-            terms.append(Term("input flicker", (path,), device.flicker, transfer))
-        else:
-            terms.append(Term(role, (path,), combined(white(device.white), device.flicker), transfer))
-
-    # resistors, a chain's segments in series giving 4kT/R of their sum across its ends
-    for role, (prefix, a, b) in CHAINS.items():
-        if role == "shift" and not options.shift:
-            continue
-        segments = sorted(path for path in point.resistors
-                          if path.startswith(f"{dut}.{prefix}") and path[len(dut) + 1 + len(prefix):].isdigit())
-        total = sum(point.resistors[path] for path in segments)
-        terms.append(Term(f"{role} resistor", tuple(segments), white(kt / total), network.between(a, b)))
-    terms.append(Term("stage-2 input resistor", (load,), white(kt / point.resistors[load]),
-                      network.between("out", poles.GROUND)))
-
-    # bias references
-    for reference in references:
-        inner = f"{reference.node}_source" if reference.series else reference.node
-        device = device_noise[reference.diode]
-        terms.append(Term(f"{reference.diode} via {reference.node}", (reference.diode,),
-                          combined(white(device.white), device.flicker), network.between(inner, poles.GROUND)))
-        if reference.copied:
-            terms.append(Term(f"{reference.copied} via {reference.node}", (reference.copied,),
-                              white(kt / point.resistors[reference.copied]),
-                              network.between(reference.node, poles.GROUND)))
-        if reference.series:
-            terms.append(Term(f"{reference.series} via {reference.node}", (reference.series,),
-                              white(kt / point.resistors[reference.series]),
-                              network.between(reference.node, inner)))
-    return terms, values
 
 
 # XHIGH_PO BODY NOISE STAND-IN
@@ -381,17 +313,19 @@ def stand_in_text(stand_ins):
     return "".join(line + "\n" for stand_in in stand_ins for line in stand_in.lines)
 
 
+def stand_ins(netlist_path, corner, folder, cell, dut="xdut", header=None):
+    """Noise-only 4kT/R stand-ins across every xhigh_po body of the cell placed at dut, with each body
+    measured at the corner. The corner's model lines are carrel's own unless a header text is given."""
+    text = Path(netlist_path).read_text()
+    instances = xhigh_po_instances(text, cell, dut)
+    header = header or corners.header(corner)
+    deck = "resistor copies\n" + header + opoint.passive_copies(instances) + opoint.control([], instances)
+    values = opoint.read(spice.run(deck, Path(folder) / "copies"), corner, [], instances).resistors
+    heads = read_heads([instance for _, instance in instances], corner, Path(folder) / "heads", header)
+    return body_stand_ins(text, values, heads, cell, dut)
+
+
 # NGSPICE .NOISE
-
-def spice_deck(corner, stand_ins, cdet, charge=CHARGE, points=SPICE_POINTS):
-    step, stop = TRANSIENT
-    extra = ("\n* DETECTOR AND CHARGE\n" + bench.detector(cdet) + bench.charge_source(charge)
-             + "\n* XHIGH_PO BODY NOISE\n" + stand_in_text(stand_ins))
-    control = (f"noise v(out) IIN dec {points} {LOWEST:g} {HIGHEST:g} 1\n"
-               "setplot noise2\nprint all\n"
-               f"tran {step:g} {stop:g} 0 {step:g}\n" + bench.peak_control("spice"))
-    return bench.deck(corner, extra, control)
-
 
 def read_summary(log):
     """onoise_total (V rms) and every leaf generator's integrated output noise from ngspice's noise2 print."""
@@ -449,6 +383,36 @@ def spice_powers(leaves, groups, aliases):
     if missing:
         raise NoiseError("ngspice reports no noise for " + ", ".join(missing))
     return powers
+
+
+# NOISE BY SOURCE
+
+def source_of(generator, bodies, dut="xdut"):
+    """The device or resistor that a noise generator belongs to, as a path below the cell placed at dut."""
+    for element, path in bodies.items():
+        if generator == element or generator.startswith(element + "_"):
+            return path.removeprefix(f"{dut}.")
+    parts = generator.split(".")
+    if parts[0] in ("m", "r") and len(parts) >= 3 and parts[1] == dut:
+        path = []
+        for part in parts[2:]:
+            # the kit's own instances inside a device cell end the path
+            if not part.startswith("x") or part == "x0" or part.startswith("xsky130"):
+                break
+            path.append(part)
+        if path:
+            return ".".join(path)
+    raise NoiseError(f"noise generator {generator!r} belongs to no device below {dut}")
+
+
+def noise_sources(log, bodies, per_electron, dut="xdut"):
+    """ENC of the whole and of every device and resistor alone, from ngspice's integrated noise."""
+    total, generators = read_summary(log)
+    powers = {}
+    for generator, value in generators.items():
+        source = source_of(generator, bodies, dut)
+        powers[source] = powers.get(source, 0.0) + value * value
+    return total / per_electron, {source: math.sqrt(power) / per_electron for source, power in powers.items()}
 
 
 # CHECK
@@ -533,60 +497,6 @@ def comparison_table(rows, enc, hand_gain, spice_gain):
     return "\n".join(lines)
 
 
-@dataclass
-class Measurement:
-    corner: str
-    hand: list                  # Share per term
-    hand_peak: float            # V, for the charge
-    spice_peak: float
-    spice_groups: dict          # group -> V^2 at the output, from ngspice
-    gammas: dict = None         # path -> (kit, long-channel) channel-noise factor
-
-    @property
-    def hand_gain(self):
-        return per_electron(self.hand_peak)
-
-    @property
-    def spice_gain(self):
-        return per_electron(self.spice_peak)
-
-    def report(self):
-        text = (f"{self.corner}: peak for {CHARGE * 1e15:g} fC {self.hand_peak * 1e3:.2f} mV in the model, "
-                f"{self.spice_peak * 1e3:.2f} mV in ngspice\n\n" + table(self.hand, self.hand_gain))
-        if self.gammas:
-            text += "\n\n" + gamma_table(self.gammas)
-        return text
-
-    def judge(self):
-        """The comparison table; raises NoiseCheckError with both tables past the tolerance."""
-        groups, _ = group_shares(self.hand)
-        try:
-            return compare(groups, self.spice_groups, self.hand_gain, self.spice_gain)[2]
-        except NoiseCheckError as error:
-            raise NoiseCheckError(str(error).splitlines()[0], self.report() + "\n\n" + error.table) from None
-
-
-def measure(corner_name, folder, cdet=15e-12):
-    """Stage 1 in its bench: the hand terms and ngspice .noise with the xhigh_po body stand-ins."""
-    corner = corners.corner(corner_name)
-    folder = Path(folder)
-    point = bench.operating_point(corner, folder)
-    device_noise = read_device_noise(point, corner, folder / "devices")
-    terms, values = stage_terms(point, corner, device_noise, cdet)
-    hand = shares(terms)
-    peak = poles.impulse(poles.closed_loop(bench.OPTIONS, values, cdet), CHARGE, width=bench.PULSE_WIDTH).peak
-
-    whole = Path(bench.NETLIST).read_text() + "\n" + opoint.bench_circuit(Path(bench.BENCH).read_text())[1]
-    heads = read_heads([instance for _, instance in xhigh_po_instances(whole)], corner, folder / "heads")
-    stand_ins = body_stand_ins(whole, point.resistors, heads)
-    found = spice.run(spice_deck(corner, stand_ins, cdet), folder / "noise", expect=("spice_high", "spice_low"))
-    _, leaves = read_summary((folder / "noise/run.out").read_text())
-    _, devices = group_shares(hand)
-    aliases = {stand_in.element: stand_in.path for stand_in in stand_ins}
-    return Measurement(corner.name, hand, peak, bench.peak(found, "spice"),
-                       spice_powers(leaves, devices, aliases), gammas(point, corner, device_noise))
-
-
 def gamma_table(found):
     lines = [f"{'device':24s} {'gamma kit':>9s} {'gamma EKV':>9s}"]
     lines += [f"{path:24s} {kit:9.2f} {long_channel:9.2f}" for path, (kit, long_channel) in found.items()]
@@ -597,29 +507,3 @@ def gammas(point, corner, device_noise):
     """Channel-noise factor of every device: the kit's against the long-channel one."""
     return {path: (device_noise[path].gamma(point.mos[path], corner.temp), gamma(point.mos[path], corner.temp))
             for path in sorted(device_noise)}
-
-
-def check(corner_name, folder, cdet=15e-12):
-    """Hand formula against ngspice for stage 1 at one corner: the report and the comparison table."""
-    measurement = measure(corner_name, folder, cdet)
-    return measurement.report(), measurement.judge()
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="ENC of stage 1: hand formula against ngspice .noise")
-    parser.add_argument("--corner", default="tt_27")
-    parser.add_argument("--cdet", type=float, default=15e-12)
-    parser.add_argument("--folder", default=str(corners.ROOT / "build/noise"))
-    arguments = parser.parse_args(argv)
-    try:
-        report, comparison = check(arguments.corner, Path(arguments.folder) / arguments.corner, arguments.cdet)
-    except NoiseCheckError as error:
-        print(error.table)
-        print(f"FAILED: {str(error).splitlines()[0]}")
-        return 1
-    print(report + "\n\n" + comparison)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

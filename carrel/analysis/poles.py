@@ -1,6 +1,6 @@
-"""Small-signal model of the feedback gain cell, and the figures it gives."""
+"""Small-signal networks in sympy: nodal analysis, transfer functions, poles and impulse responses."""
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import mpmath
 import numpy
@@ -11,13 +11,6 @@ GROUND = "0"
 SCALE = 1e9             # s = SCALE * p keeps capacitances and conductances of one size in the polynomials
 PRECISION = 60          # decimal digits of the root finder
 CANCELLATION = 1e7      # largest ratio of summed residues to the pulse that float64 sums hold
-
-# instance names of the rendered gain cell, by role
-MOS_ROLES = {"input": "xmin", "cascode": "xmcascode", "load": "xmload", "shift_sink": "xmshift",
-             "follower": "xmfollower", "follower_sink": "xmsink", "offset": "xmoffset"}
-CHAIN_ROLES = {"shift": "xrshift", "feedback": "xrfeedback", "series": "xrseries"}
-CAPACITOR_ROLES = {"bypass": "xcbypass", "miller": "xcmiller"}
-
 
 class ModelError(ValueError):
     pass
@@ -30,15 +23,6 @@ class Element:
     b: str
     value: sympy.Expr
     control: tuple = ()         # T: (c, d), the current is value * (v(c) - v(d))
-
-
-@dataclass(frozen=True)
-class Options:
-    cascode: bool = True
-    shift: bool = True
-    miller: bool = False
-    series: bool = False
-    offset: bool = False        # a current sink on the input node, gate on vbo
 
 
 @dataclass
@@ -73,58 +57,6 @@ class Bias:
     hold: float = 0.0           # farads at the outer node, a filter capacitor
 
 
-@dataclass
-class CellValues:
-    mos: dict                   # role -> Mos
-    shift: float = 0.0          # ohms
-    bypass: float = 0.0         # farads
-    feedback: float = 0.0
-    miller: float = 0.0
-    series: float = 0.0
-    cload: float = 0.0          # at out, to ground
-    rload: float = math.inf     # at out, to ground (the next stage's series resistor into its virtual ground)
-    bias: dict = field(default_factory=dict)            # bias node (vbp, vbc, vbs, vbn) -> Bias; absent is AC ground
-
-
-def values_from_point(point, options, dut="xdut", cload=0.0, rload=math.inf):
-    """Cell values of one operating point (carrel.analysis.opoint) of the rendered cell."""
-    mos = {}
-    for role, name in MOS_ROLES.items():
-        path = f"{dut}.{name}"
-        if path in point.mos:
-            mos[role] = Mos.from_bsim(point.mos[path])
-    chains = {role: sum(value for path, value in point.resistors.items()
-                        if path.startswith(f"{dut}.{prefix}") and path[len(dut) + 1 + len(prefix):].isdigit())
-              for role, prefix in CHAIN_ROLES.items()}
-    capacitors = {role: point.capacitors.get(f"{dut}.{name}", 0.0) for role, name in CAPACITOR_ROLES.items()}
-    values = CellValues(mos=mos, shift=chains["shift"], bypass=capacitors["bypass"], feedback=chains["feedback"],
-                        miller=capacitors["miller"], series=chains["series"], cload=cload, rload=rload)
-    check(options, values)
-    return values
-
-
-def check(options, values):
-    needed = ["input", "load", "follower", "follower_sink"]
-    if options.cascode:
-        needed.append("cascode")
-    if options.shift:
-        needed.append("shift_sink")
-    if options.offset:
-        needed.append("offset")
-    missing = [role for role in needed if role not in values.mos]
-    if missing:
-        raise ModelError("no operating point for " + ", ".join(missing))
-    resistors = {"feedback": True, "shift": options.shift, "series": options.series}
-    for role, wanted in resistors.items():
-        value = getattr(values, role)
-        if wanted and not (value > 0 and math.isfinite(value)):
-            raise ModelError(f"the {role} resistor has no value ({value!r})")
-    if options.shift and not values.bypass > 0:
-        raise ModelError("the shift has no bypass capacitor")
-    if options.miller and not values.miller > 0:
-        raise ModelError("the Miller capacitor has no value")
-
-
 # ELEMENTS
 
 def bias_source(name, source, outer, inner, suffix=""):
@@ -149,7 +81,7 @@ def bias_source(name, source, outer, inner, suffix=""):
     return elements, numbers
 
 
-def _mos(prefix, role, drain, gate, source, body):
+def mos_elements(prefix, role, drain, gate, source, body):
     name = f"{prefix}{role}"
     symbol = {key: sympy.Symbol(f"{key}_{name}", positive=True) for key in
               ("gm", "gds", "gmbs", "cgs", "cgd", "cgb", "cdb", "csb")}
@@ -161,87 +93,6 @@ def _mos(prefix, role, drain, gate, source, body):
             Element("C", gate, body, symbol["cgb"]),
             Element("C", drain, body, symbol["cdb"]),
             Element("C", source, body, symbol["csb"])], {symbol[key]: key for key in symbol}, name
-
-
-def cell(options, values, prefix="", source=None, output=None, shared=None):
-    """Elements of one gain cell and the numbers of their symbols. Node names carry the prefix;
-    source and output rename the series-resistor input and the output, to join stages. shared maps a
-    bias node to a node outside the cell whose source the caller stamps once for every cell on it."""
-    check(options, values)
-
-    def node(name):
-        return f"{prefix}{name}"
-
-    entry = node("in")
-    drain = node("drain")
-    gate = node("gate") if options.shift else drain
-    out = output or node("out")
-    lower = node("mid") if options.cascode else drain
-    elements, numbers = [], {}
-
-    def add_mos(role, drain_node, gate_node, source_node, body_node):
-        added, keys, _ = _mos(prefix, role, drain_node, gate_node, source_node, body_node)
-        elements.extend(added)
-        device = values.mos[role]
-        numbers.update({symbol: getattr(device, key) for symbol, key in keys.items()})
-
-    def add(kind, a, b, name, number):
-        symbol = sympy.Symbol(f"{name}_{prefix}" if prefix else name, positive=True)
-        elements.append(Element(kind, a, b, symbol))
-        numbers[symbol] = number
-
-    def bias(name):
-        """A bias node with its source where one is given, else AC ground."""
-        if shared and name in shared:
-            return shared[name]
-        if name not in values.bias:
-            return GROUND
-        source = values.bias[name]
-        outer = node(name)
-        inner = node(f"{name}_source") if source.series else outer
-        added, numbered = bias_source(name, source, outer, inner, f"_{prefix}" if prefix else "")
-        elements.extend(added)
-        numbers.update(numbered)
-        return outer
-
-    add_mos("input", lower, entry, GROUND, GROUND)
-    if options.cascode:
-        add_mos("cascode", drain, bias("vbc"), lower, GROUND)
-    add_mos("load", drain, bias("vbp"), GROUND, GROUND)
-    if options.shift:
-        add("G", drain, gate, "gshift", 1 / values.shift)
-        add("C", drain, gate, "cbypass", values.bypass)
-        add_mos("shift_sink", gate, bias("vbs"), GROUND, GROUND)
-    add_mos("follower", GROUND, gate, out, GROUND)
-    add_mos("follower_sink", out, bias("vbn"), GROUND, GROUND)
-    if options.offset:
-        add_mos("offset", entry, bias("vbo"), GROUND, GROUND)
-    add("G", out, entry, "gfeedback", 1 / values.feedback)
-    if options.miller:
-        add("C", entry, drain, "cmiller", values.miller)
-    if options.series:
-        add("G", source or node("source"), entry, "gseries", 1 / values.series)
-    if values.cload:
-        add("C", out, GROUND, "cload", values.cload)
-    if math.isfinite(values.rload):
-        add("G", out, GROUND, "gload", 1 / values.rload)
-    return elements, numbers
-
-
-def device_nodes(options, prefix="", output=None):
-    """Drain and source node of every MOS role, as cell() stamps them."""
-    lower = f"{prefix}mid" if options.cascode else f"{prefix}drain"
-    gate = f"{prefix}gate" if options.shift else f"{prefix}drain"
-    out = output or f"{prefix}out"
-    nodes = {"input": (lower, GROUND), "load": (f"{prefix}drain", GROUND),
-             "follower": (GROUND, out), "follower_sink": (out, GROUND)}
-    if options.cascode:
-        nodes["cascode"] = (f"{prefix}drain", lower)
-    if options.shift:
-        nodes["shift_sink"] = (gate, GROUND)
-    if options.offset:
-        nodes["offset"] = (f"{prefix}in", GROUND)
-    return nodes
 
 
 # NODAL ANALYSIS
@@ -398,31 +249,7 @@ def response_at(elements, numbers, drive, sense, frequency, grounded=()):
     return complex(Network(elements, numbers, grounded).between(drive, GROUND, sense)([frequency])[0])
 
 
-# FIGURES
-
-def loaded_gain(options, values, frequency=1e5):
-    """A1: v(out) / v(in) with in driven, feedback resistor and load in place (the fbcell_loop bench)."""
-    elements, numbers = cell(options, values)
-    grounded = ("source",) if options.series else ()
-    gain = transfer(elements, numbers, "in", "out", grounded=grounded, driven_voltage=True)
-    return abs(gain(frequency))
-
-
-def closed_loop(options, values, cdet):
-    """v(out) / i(in), detector capacitance at the input (at the source node when a series resistor is drawn)."""
-    elements, numbers = cell(options, values)
-    drive = "source" if options.series else "in"
-    symbol = sympy.Symbol("cdet", positive=True)
-    elements.append(Element("C", drive, GROUND, symbol))
-    numbers[symbol] = cdet
-    return transfer(elements, numbers, drive, "out")
-
-
-def input_impedance(options, values, frequency=1e5):
-    elements, numbers = cell(options, values)
-    drive = "source" if options.series else "in"
-    return abs(transfer(elements, numbers, drive, drive)(frequency))
-
+# POLES
 
 def significant_poles(response, highest=5e8, weight=0.1, doublet=0.25):
     """Poles under a frequency, in Hz as complex numbers with a non-negative imaginary part, slowest

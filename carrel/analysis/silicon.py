@@ -1,14 +1,12 @@
-import argparse
 import dataclasses
 import math
 import re
-import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 from types import SimpleNamespace
 
-from carrel.analysis import corners, dc, noise, spice
+from carrel.analysis import corners, noise, spice
 
 MODELS = "continuous/models_resistors.spice"
 CELL = "sky130_fd_pr__res_xhigh_po"
@@ -16,9 +14,6 @@ BODY = "rbody"
 HEADS = ("rend1", "rend2")
 COEFFICIENTS = ("tc1", "tc2", "tnom")
 DRIVE = 1e-3                    # volts across a copy; small, because the body's value moves with voltage
-TEMPERATURES = (-40, 85)
-FACTOR_CORNERS = {-40: "tt_m40", 85: "tt_85"}
-SUPPLY_CORNERS = ("tt_85", "ff_85", "fs_85")
 
 SETTING = re.compile(r"(\w+)\s*=\s*(\{[^{}]*\}|'[^']*'|[^\s{}'=]+)")
 NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
@@ -178,9 +173,11 @@ def evaluate_deck(written, corner, header=None):
 def read_kit(corner, folder=None, path=None, header=None):
     """tc1, tc2 and tnom of body and heads at a corner. A plain number is read as written, and every
     expression is evaluated by ngspice with the corner's parameters, from carrel's own model lines
-    unless a header text is given."""
+    unless a header text is given; with a header the corner may be given by its name alone."""
     if isinstance(corner, str):
-        corner = SimpleNamespace(name=corner) if header else corners.corner(corner)
+        if not header:
+            raise SiliconError(f"corner {corner!r} is a name only, so its model lines need a header text")
+        corner = SimpleNamespace(name=corner)
     path = Path(path) if path else corners.kit_root() / MODELS
     written, offset = expressions(path)
     numbers, pending = {}, {}
@@ -243,8 +240,6 @@ def kinds_deck(keys, corner):
 def kinds(instances, corner, kit, folder):
     """Body and heads of every distinct instance line, measured at the heads' tnom, where ngspice
     gives the heads their nominal value. The body has no temperature dependence in ngspice."""
-    if isinstance(corner, str):
-        corner = corners.corner(corner)
     counts = {}
     for instance in instances:
         key = kind_key(instance)
@@ -327,27 +322,6 @@ def silicon_netlist(text, temperature, corner, folder=None, kit=None):
     return "\n".join(output)
 
 
-# SUPPLY CURRENT
-
-def supply_deck(corner, netlist_path, nodeset=""):
-    return "\n".join(["preamp_channel supply current", corners.header(corner).rstrip(),
-                      dc.circuit(netlist_path, "{vdd}").rstrip() + "\n" + nodeset.rstrip(),
-                      "" if nodeset else dc.OPERATING_POINT,
-                      ".control", "op",
-                      "let value = -i(vdd) - i(vddout)", 'echo "supply = $&value"', ".endc", ".end"]) + "\n"
-
-
-def supply_current(netlist_path, corner, folder, silicon=False, kit=None, nodeset=""):
-    """Current of both supplies at the operating point, with the kit's or the silicon resistances."""
-    folder = Path(folder)
-    if silicon:
-        folder.mkdir(parents=True, exist_ok=True)
-        text = silicon_netlist(Path(netlist_path).read_text(), corner.temp, corner, folder / "kit", kit)
-        netlist_path = folder / "silicon.spice"
-        netlist_path.write_text(text)
-    return spice.run(supply_deck(corner, netlist_path, nodeset), folder / "op", expect=("supply",))["supply"]
-
-
 # REPORT
 
 def coefficient_table(kits):
@@ -357,48 +331,3 @@ def coefficient_table(kits):
         lines.append(f"{kit.corner:8s} {kit.body.tc1:10.4g} {kit.body.tc2:10.4g} {kit.body.tnom:6g} "
                      f"{kit.heads.tc1:10.4g} {kit.heads.tc2:10.4g} {kit.heads.tnom:6g}")
     return "\n".join(lines)
-
-
-def factor_table(instances, kits, folder):
-    factors = {}
-    for temperature in TEMPERATURES:
-        name = FACTOR_CORNERS[temperature]
-        for kind in kinds(instances, name, kits[name], Path(folder) / name):
-            factors.setdefault((kind.model, kind.parameters), (kind, {}))[1][temperature] = \
-                silicon_factor(kind.body, kind.heads, kits[name], temperature)
-    lines = [f"{'width um':>8s} {'l um':>6s} {'count':>5s} {'body ohm':>9s} {'heads ohm':>9s} "
-             + " ".join(f"{f'at {temperature} C':>9s}" for temperature in TEMPERATURES)]
-    for kind, values in sorted(factors.values(), key=lambda pair: pair[0].order()):
-        lines.append(f"{kind.width:>8s} {kind.length:>6s} {kind.count:5d} {kind.body:9.1f} {kind.heads:9.1f} "
-                     + " ".join(f"{values[temperature]:9.4f}" for temperature in TEMPERATURES))
-    return "\n".join(lines)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="res_xhigh_po at its silicon temperature coefficients")
-    parser.add_argument("--netlist", default=str(dc.NETLIST))
-    parser.add_argument("--folder", default=str(corners.ROOT / "build/silicon"))
-    arguments = parser.parse_args(argv)
-    netlist_path, folder = Path(arguments.netlist), Path(arguments.folder)
-    if not netlist_path.is_file():
-        print(f"FAILED: no channel netlist {netlist_path}")
-        return 1
-    instances = [instance for _, instance in noise.xhigh_po_instances(netlist_path.read_text(), dc.CELL)]
-
-    names = list(dict.fromkeys([FACTOR_CORNERS[temperature] for temperature in TEMPERATURES] + list(SUPPLY_CORNERS)))
-    kits = {name: read_kit(name, folder / name / "kit") for name in names}
-    print("temperature coefficients of the kit's xhigh_po models\n" + coefficient_table(kits.values()))
-    print("\nsilicon over simulated resistance at tt, body measured at the heads' tnom\n"
-          + factor_table(instances, kits, folder / "kinds"))
-
-    print(f"\n{'corner':8s} {'kit uA':>9s} {'silicon uA':>10s} {'change':>7s}")
-    for name in SUPPLY_CORNERS:
-        corner = corners.corner(name)
-        plain = supply_current(netlist_path, corner, folder / name / "kit_values")
-        silicon = supply_current(netlist_path, corner, folder / name / "silicon_values", silicon=True, kit=kits[name])
-        print(f"{name:8s} {plain * 1e6:9.2f} {silicon * 1e6:10.2f} {silicon / plain - 1:7.1%}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

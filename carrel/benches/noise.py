@@ -1,14 +1,14 @@
-"""Noise bench of the channel with 4kT/R stand-ins across the xhigh_po bodies, in signoff's command form."""
+"""Noise bench of a block with 4kT/R stand-ins across its xhigh_po bodies, in signoff's command form."""
+import argparse
 import math
 import os
 import sys
 from pathlib import Path
 from types import SimpleNamespace
 
-from carrel.analysis import noise, response, spice
+from carrel.analysis import noise, spice
 
 ROOT = Path(__file__).resolve().parents[2]
-DECK = ROOT / "benches/noise.sp"
 MARKER = "* XHIGH_PO BODY NOISE"
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 EXPECT = ("enc_e", "per_electron_nv")
@@ -45,28 +45,28 @@ def deck(template, header, netlist, stand_ins):
     return ("\n".join(lines[:marker] + inserted + lines[marker + 1:]) + "\n").replace("$ROOT", str(ROOT))
 
 
-def sources(log, stand_ins, per_electron):
-    """ENC of every device and resistor of the channel alone, from ngspice's integrated noise."""
+def sources(log, stand_ins, per_electron, dut):
+    """ENC of every device and resistor of the block alone, from ngspice's integrated noise."""
     bodies = {item.element: item.path for item in stand_ins}
     try:
-        return response.noise_sources(log, bodies, per_electron)
-    except (noise.NoiseError, response.ResponseError) as error:
+        return noise.noise_sources(log, bodies, per_electron, dut)
+    except noise.NoiseError as error:
         raise BenchError(str(error)) from None
 
 
-def run(values, template=None):
+def run(values, template, cell, dut="xdut"):
+    """The deck template's figures, and the ENC of every source, for the cell placed at dut."""
     header, netlist, folder = environment(values)
-    template = DECK.read_text() if template is None else template
     corner = SimpleNamespace(name=values.get("SIGNOFF_CORNER", "run"))
     header_text = header.read_text()
-    found = response.stand_ins(netlist, corner, folder / "stand_ins", header_text.rstrip() + "\n")
+    found = noise.stand_ins(netlist, corner, folder / "stand_ins", cell, dut, header_text.rstrip() + "\n")
     text = deck(template, header, netlist, found)
     figures = spice.run(text, folder / "noise", expect=EXPECT)
     log = (folder / "noise" / "run.out").read_text()
     per_electron = figures["per_electron_nv"] * 1e-9
     if not (math.isfinite(per_electron) and per_electron > 0):
         raise BenchError(f"the impulse gives {per_electron!r} V per electron")
-    total, parts = sources(log, found, per_electron)
+    total, parts = sources(log, found, per_electron, dut)
     if not math.isclose(total, figures["enc_e"], rel_tol=1e-3):
         raise BenchError(f"ENC from the noise summary, {total:.6g} e-, is not the deck's {figures['enc_e']:.6g} e-")
     return figures, parts
@@ -76,10 +76,16 @@ def name_of(source):
     return "enc_" + "".join(character if character.isalnum() else "_" for character in source.lower()) + "_e"
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Noise bench with xhigh_po body stand-ins, run by signoff.")
+    parser.add_argument("--deck", required=True, help="bench deck holding the stand-in marker line")
+    parser.add_argument("--cell", required=True, help="subcircuit that the deck places")
+    parser.add_argument("--dut", default="xdut", help="instance of the cell in the deck")
+    arguments = parser.parse_args(argv)
     try:
-        figures, parts = run(os.environ)
-    except (BenchError, spice.SpiceError, noise.NoiseError, response.ResponseError, OSError) as error:
+        template = Path(arguments.deck).read_text()
+        figures, parts = run(os.environ, template, arguments.cell, arguments.dut)
+    except (BenchError, spice.SpiceError, noise.NoiseError, OSError) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
         return 1
     print(f"enc_e = {figures['enc_e']:.6g}")

@@ -4,9 +4,11 @@ from pathlib import Path
 
 from carrel.analysis import corners, opoint, spice
 from carrel.devices.resistor import BODY_WIDTHS
-from carrel.netlist import SizingError, load_sizing, section, SECTIONS
+from carrel.netlist import SizingError
+from designs import preamp
+from designs.preamp.netlist import SECTIONS, load_sizing, section
 
-SIZING = corners.ROOT / "designs/preamp/sizing.toml"
+SIZING = preamp.SIZING
 CORNER = "tt_27"
 PROBE_LENGTHS = (2.0, 10.0)         # um per segment, the two copies of each body that fix its line
 GRID = 0.005
@@ -177,9 +179,9 @@ def entries(lines):
 
 
 def text(lines):
-    parts = ["# Sizes of the preamplifier channel, written by python -m carrel.analysis.sizing (make analysis).",
+    parts = ["# Sizes of the preamplifier channel, written by python -m designs.preamp.sizing (make analysis).",
              f"# Resistor lengths come from copies of each body at {CORNER} in that run; every other value is",
-             "# a choice of the sizing, with its reason beside it. Edit carrel/analysis/sizing.py, not this file.", ""]
+             "# a choice of the sizing, with its reason beside it. Edit designs/preamp/sizing.py, not this file.", ""]
     current = None
     for name, key, fields, comment in entries(lines):
         if name != current:
@@ -200,13 +202,13 @@ def check(path):
     return sizing
 
 
-def write(path=SIZING, folder=corners.ROOT / "build/analysis/sizing"):
+def write(path=SIZING, folder=preamp.ROOT / "build/analysis/sizing"):
     widths = sorted({device.w for devices in DESIGN.values() for device in devices.values()
                      if isinstance(device, Resistor)})
     unknown = [width for width in widths if width not in BODY_WIDTHS]
     if unknown:
         raise DesignError(f"body width {unknown[0]} um is not one of the kit's")
-    lines = resistance_line(widths, corners.corner(CORNER), folder)
+    lines = resistance_line(widths, preamp.corner(CORNER), folder)
     written = text(lines)
     Path(path).write_text(written)
     try:
@@ -219,7 +221,7 @@ def write(path=SIZING, folder=corners.ROOT / "build/analysis/sizing"):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the channel's sizing file from the sizing choices.")
     parser.add_argument("--out", default=str(SIZING))
-    parser.add_argument("--folder", default=str(corners.ROOT / "build/analysis/sizing"))
+    parser.add_argument("--folder", default=str(preamp.ROOT / "build/analysis/sizing"))
     arguments = parser.parse_args(argv)
     write(arguments.out, arguments.folder)
     print(f"wrote {arguments.out}")

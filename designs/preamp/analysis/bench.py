@@ -2,13 +2,15 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from carrel.analysis import channel, corners, opoint, poles
+from carrel.analysis import corners, opoint, poles
+from designs import preamp
+from designs.preamp.analysis import channel, gain_cell
 
-BENCH = corners.ROOT / "benches/fbcell_loop.sp"
-NETLIST = corners.ROOT / "build/netlist/fbcell.spice"
+BENCH = preamp.ROOT / "benches/fbcell_loop.sp"
+NETLIST = preamp.NETLISTS / "fbcell.spice"
 CELL = "fbcell"
 DUT = "xdut"
-OPTIONS = poles.Options(miller=True)
+OPTIONS = gain_cell.Options(miller=True)
 LOAD = "xrs2"                   # stage-2 input resistor, into a node held at AC ground
 DETECTOR = 15e-12
 CHARGE = channel.CHARGE
@@ -57,7 +59,7 @@ def bias(point, references=REFERENCES):
 def values(point):
     if LOAD not in point.resistors:
         raise BenchError(f"the bench has no stage-2 input resistor {LOAD}")
-    cell_values = poles.values_from_point(point, OPTIONS, dut=DUT, rload=point.resistors[LOAD])
+    cell_values = gain_cell.values_from_point(point, OPTIONS, dut=DUT, rload=point.resistors[LOAD])
     cell_values.bias = bias(point)
     return cell_values
 
@@ -75,6 +77,11 @@ def as_written(corner):
     lines = Path(BENCH).read_text().splitlines()
     return (lines[0] + "\n" + corners.header(corner) + f".include {Path(NETLIST).resolve()}\n"
             + "\n".join(lines[1:]) + "\n")
+
+
+def circuit_text():
+    """The bench's circuit, without its title line and control block."""
+    return opoint.bench_circuit(Path(BENCH).read_text())[1]
 
 
 def deck(corner, extra, control):

@@ -1,10 +1,8 @@
 """Transfer function of the three-stage channel in lcapy, from the cell model of each stage."""
-import math
-
-import lcapy
 import sympy
 
-from carrel.analysis import poles
+from carrel.analysis import laplace, poles
+from designs.preamp.analysis import gain_cell
 
 CHARGE = -40e-15                # C, the specification's test impulse
 
@@ -34,8 +32,8 @@ def elements(stages, cdet, cload, bias=None):
         if index > 1 and not options.series:
             raise ChannelError(f"stage {index} has no series resistor to join it to stage {index - 1}")
         last = index == len(stages)
-        added, values_of = poles.cell(options, values, prefix=f"s{index}_", source=previous,
-                                      output="out" if last else None, shared=shared)
+        added, values_of = gain_cell.elements(options, values, prefix=f"s{index}_", source=previous,
+                                              output="out" if last else None, shared=shared)
         joined += added
         numbers.update(values_of)
         previous = "out" if last else f"s{index}_out"
@@ -48,43 +46,10 @@ def elements(stages, cdet, cload, bias=None):
     return joined, numbers
 
 
-def netlist(chain, numbers):
-    """The chain as an lcapy netlist. lcapy's G source drives its current out of its first node,
-    so a model element from a to b is written b a."""
-    lines = []
-    for index, element in enumerate(chain):
-        value = float(numbers[element.value])
-        if not math.isfinite(value):
-            raise ChannelError(f"{element.value} has no finite value")
-        if value == 0:
-            continue
-        if element.kind == "G":
-            lines.append(f"R{index} {element.a} {element.b} {1 / value!r}")
-        elif element.kind == "C":
-            lines.append(f"C{index} {element.a} {element.b} {value!r}")
-        elif element.kind == "T":
-            control_plus, control_minus = element.control
-            lines.append(f"G{index} {element.b} {element.a} {control_plus} {control_minus} {value!r}")
-        else:
-            raise ChannelError(f"unknown element kind {element.kind!r}")
-    return "\n".join(lines) + "\n"
-
-
 def transfer(stages, cdet, cload, bias=None):
     """v(out) / i(in) of the channel, solved by lcapy."""
     chain, numbers = elements(stages, cdet, cload, bias)
-    circuit = lcapy.Circuit(netlist(chain, numbers))
-    response = circuit.transimpedance("s1_in", 0, "out", 0)
-    s = lcapy.s.sympy
-    scale = sympy.Integer(int(poles.SCALE))
-    scaled = []
-    for part in (response.N.sympy, response.D.sympy):
-        coefficients = sympy.Poly(part, s).all_coeffs()
-        degree = len(coefficients) - 1
-        scaled.append([value * scale ** (degree - order) for order, value in enumerate(coefficients)])
-    lead = scaled[1][0]
-    scaled = [[float(value / lead) for value in part] for part in scaled]
-    return poles.Transfer(*scaled)
+    return laplace.transimpedance(chain, numbers, "s1_in", "out")
 
 
 def figures(response, charge=CHARGE):

@@ -3,8 +3,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from carrel.analysis import corners, opoint, spice
+from designs import preamp
 
-NETLIST = corners.ROOT / "build/netlist/preamp_channel.spice"
+NETLIST = preamp.NETLISTS / "preamp_channel.spice"
 CELL = "preamp_channel"
 DUT = "xdut"
 DETECTOR = 15e-12
@@ -270,7 +271,7 @@ def small_signal(corner, folder, netlist_path=NETLIST):
 
 def table(folder, workers=8, netlist_path=NETLIST, names=None, progress=print):
     """Operating point and start-up of the channel at the locked corners, in their order."""
-    chosen = [corner for corner in corners.locked_corners() if names is None or corner.name in names]
+    chosen = [corner for corner in preamp.locked_corners() if names is None or corner.name in names]
     jobs, lists = {}, {}
     for corner in chosen:
         for method in METHODS:

@@ -12,14 +12,16 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from carrel.analysis import channel, checks, corners, dc, noise, opoint, poles, spice
+from carrel.analysis import checks, corners, noise, opoint, poles, spice
 from carrel.benches.noise import name_of
+from designs import preamp
+from designs.preamp.analysis import channel, dc, gain_cell
 
 CORNER = "tt_27"
 WHERE = "tt_27 cdet=15p cload=1p"
 DETECTOR = 15e-12
 LOAD = 1e-12
-FOLDER = corners.ROOT / "build/proofs"
+FOLDER = preamp.ROOT / "build/proofs"
 SIGNOFF = ["signoff", "sim", "signoff/preamp.toml", "impulse", "noise", "--schematic", "--corner", CORNER,
            "--samples", "0", "-j", "2", "--out"]
 SIGNOFF_TIME = 600              # s; the run takes about 20 s
@@ -143,7 +145,7 @@ def run_signoff(out):
     """Starts signoff sim into an emptied folder, so that no figure of an earlier run is read."""
     if Path(out).exists():
         shutil.rmtree(out)
-    return subprocess.Popen(SIGNOFF + [str(out)], cwd=corners.ROOT, stdout=subprocess.PIPE,
+    return subprocess.Popen(SIGNOFF + [str(out)], cwd=preamp.ROOT, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True, start_new_session=True)
 
 
@@ -188,12 +190,12 @@ def stage_options(values, stage):
     dut = path_of(f"xstage{stage}")
     held = {path[len(dut) + 1:] for path in list(values.mos) + list(values.resistors) + list(values.capacitors)
             if path.startswith(dut + ".")}
-    known = set(poles.MOS_ROLES.values()) | set(poles.CAPACITOR_ROLES.values())
+    known = set(gain_cell.MOS_ROLES.values()) | set(gain_cell.CAPACITOR_ROLES.values())
     strange = sorted(name for name in held if name not in known
-                     and re.sub(r"\d+$", "", name) not in poles.CHAIN_ROLES.values())
+                     and re.sub(r"\d+$", "", name) not in gain_cell.CHAIN_ROLES.values())
     if strange:
         raise ProofError(f"stage {stage}: the cell model has no role for " + ", ".join(strange))
-    return poles.Options(cascode="xmcascode" in held, shift="xrshift0" in held, miller="xcmiller" in held,
+    return gain_cell.Options(cascode="xmcascode" in held, shift="xrshift0" in held, miller="xcmiller" in held,
                          series="xrseries0" in held, offset="xmoffset" in held)
 
 
@@ -201,7 +203,7 @@ def stages(values):
     found = []
     for stage in dc.STAGES:
         options = stage_options(values, stage)
-        found.append((options, poles.values_from_point(values, options, dut=path_of(f"xstage{stage}"))))
+        found.append((options, gain_cell.values_from_point(values, options, dut=path_of(f"xstage{stage}"))))
     return found
 
 
@@ -295,8 +297,8 @@ def terms(built, device_noise, temperature):
         prefix = f"s{stage}_"
         out = "out" if stage == len(built.stages) else f"{prefix}out"
         dut = path_of(f"xstage{stage}")
-        for role, (drain, source) in poles.device_nodes(options, prefix, out).items():
-            mos(f"{dut}.{poles.MOS_ROLES[role]}", drain, source)
+        for role, (drain, source) in gain_cell.device_nodes(options, prefix, out).items():
+            mos(f"{dut}.{gain_cell.MOS_ROLES[role]}", drain, source)
         resistor(f"{dut}.xrfeedback", out, f"{prefix}in")
         if options.shift:
             resistor(f"{dut}.xrshift", f"{prefix}drain", f"{prefix}gate")
@@ -430,7 +432,7 @@ def hand_groups(hand_terms, values):
 def prove(folder=FOLDER, progress=print):
     """Both proofs at tt_27: (gain table, noise table, passed)."""
     folder = Path(folder)
-    corner = corners.corner(CORNER)
+    corner = preamp.corner(CORNER)
 
     # the model runs one ngspice at a time beside signoff's two
     started = run_signoff(folder / "signoff")

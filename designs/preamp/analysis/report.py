@@ -8,11 +8,14 @@ from pathlib import Path
 
 import jinja2
 
-from carrel.analysis import area, bench, checks, corners, dc, gmid, noise, opoint, poles, response, silicon, spice
-from carrel.netlist import load_sizing
+from carrel.analysis import checks, gmid, noise, opoint, poles, silicon, spice
+from designs import preamp
+from designs.preamp.analysis import (bench, cell_checks, channel_area, dc, gain_cell, response, silicon_study,
+                                     stage_noise)
+from designs.preamp.netlist import load_sizing
 
-ROOT = corners.ROOT
-SIZING_PATH = ROOT / "designs/preamp/sizing.toml"
+ROOT = preamp.ROOT
+SIZING_PATH = preamp.SIZING
 NOTE = ROOT / "doc/analysis.md"
 TEMPLATE = "analysis.md.j2"
 CHARGE = bench.CHARGE
@@ -48,7 +51,7 @@ class StageFigures:
 
 
 def loop(values, cdet):
-    response = poles.closed_loop(bench.OPTIONS, values, cdet)
+    response = gain_cell.closed_loop(bench.OPTIONS, values, cdet)
     shape = poles.impulse(response, CHARGE)
     return Loop(poles.significant_poles(response), shape.peak, shape.rise(), shape.fall())
 
@@ -61,12 +64,12 @@ def evaluate(corner, point, device_noise, bias=True):
         values = copy.deepcopy(values)
         values.bias = {}
         references = ()
-    figures = StageFigures(corner.name, poles.loaded_gain(bench.OPTIONS, values),
-                           poles.input_impedance(bench.OPTIONS, values),
+    figures = StageFigures(corner.name, gain_cell.loaded_gain(bench.OPTIONS, values),
+                           gain_cell.input_impedance(bench.OPTIONS, values),
                            {cdet: loop(values, cdet) for cdet in DETECTORS})
-    terms, _ = noise.stage_terms(point, corner, device_noise, DETECTORS[-1], references=references, values=values)
+    terms, _ = stage_noise.stage_terms(point, corner, device_noise, DETECTORS[-1], references=references, values=values)
     shares = {share.name: share.power for share in noise.shares(terms)}
-    gain = noise.per_electron(figures.loops[DETECTORS[-1]].peak)
+    gain = noise.per_electron(figures.loops[DETECTORS[-1]].peak, CHARGE)
     figures.enc = math.sqrt(sum(shares.values())) / gain
     for group, names in ENC_GROUPS.items():
         figures.enc_groups[group] = math.sqrt(sum(shares.get(name, 0.0) for name in names)) / gain
@@ -75,7 +78,7 @@ def evaluate(corner, point, device_noise, bias=True):
 
 def stage_one(folder, workers, progress=print):
     """Operating point and device noise of the stage-1 bench at every locked corner, then the models."""
-    locked = corners.locked_corners()
+    locked = preamp.locked_corners()
     bench_text = Path(bench.BENCH).read_text()
     progress(f"stage 1: operating points at {len(locked)} corners")
     decks = {corner.name: opoint.deck(bench_text, bench.NETLIST, bench.CELL, corner, bench.DUT) for corner in locked}
@@ -84,7 +87,7 @@ def stage_one(folder, workers, progress=print):
     points = {corner.name: opoint.read(found[corner.name], corner, *decks[corner.name][1:]) for corner in locked}
 
     progress(f"stage 1: device noise at {len(locked)} corners")
-    devices = {name: noise.noise_devices(point) for name, point in points.items()}
+    devices = {name: stage_noise.noise_devices(point) for name, point in points.items()}
     jobs = {corner.name: (noise.device_noise_deck(devices[corner.name], corner),
                           noise.device_noise_names(devices[corner.name])) for corner in locked}
     found = spice.run_many(jobs, Path(folder) / "noise", workers, progress)
@@ -102,17 +105,17 @@ def model_checks(folder, progress=print):
     """Each kind of model figure against a second simulation, at tt_27 and sf_85."""
     rows, fits = [], {}
     for name in ("tt_27", "sf_85"):
-        corner = corners.corner(name)
+        corner = preamp.corner(name)
         progress(f"checks: models at {name}")
         values = bench.model_values(corner, Path(folder) / name)
-        rows.append(checks.loaded_gain(corner, Path(folder) / name, values=values))
-        rows.append(checks.input_impedance(corner, Path(folder) / name, values=values))
-        comparisons, misfit, order = checks.closed_loop_poles(corner, Path(folder) / name, values=values)
+        rows.append(cell_checks.loaded_gain(corner, Path(folder) / name, values=values))
+        rows.append(cell_checks.input_impedance(corner, Path(folder) / name, values=values))
+        comparisons, misfit, order = cell_checks.closed_loop_poles(corner, Path(folder) / name, values=values)
         rows += comparisons
         fits[name] = (misfit, order)
-        rows.append(checks.impulse_peak(corner, Path(folder) / name, values=values))
+        rows.append(cell_checks.impulse_peak(corner, Path(folder) / name, values=values))
     progress("checks: noise at tt_27")
-    measurement = noise.measure("tt_27", Path(folder) / "noise")
+    measurement = stage_noise.measure("tt_27", Path(folder) / "noise")
     noise_table = measurement.judge()
     return rows, fits, measurement, noise_table
 
@@ -164,10 +167,10 @@ def channel_study(folder, workers, points, netlist=dc.NETLIST, sizing_path=SIZIN
 
     kits, supplies = {}, []
     for name in SILICON_CORNERS:
-        corner = corners.corner(name)
+        corner = preamp.corner(name)
         kits[name] = silicon.read_kit(corner, folder / "silicon" / name / "kit")
         supplies.append({"corner": name, "kit": points[name].supply_current,
-                         "silicon": silicon.supply_current(netlist, corner, folder / "silicon" / name / "scaled",
+                         "silicon": silicon_study.supply_current(netlist, corner, folder / "silicon" / name / "scaled",
                                                            silicon=True, kit=kits[name], nodeset=nodesets[name])})
 
     slowest = dc.least(results, lambda item: -item.pulse().rise)
@@ -180,12 +183,12 @@ def channel_study(folder, workers, points, netlist=dc.NETLIST, sizing_path=SIZIN
              for name in fault_corners]
     faults = response.fault_figures(folder / "faults", cases, workers, progress=None, nodesets=nodesets)
 
-    table = area.channel_table(load_sizing(sizing_path), str(sizing_path))
+    table = channel_area.channel_table(load_sizing(sizing_path), str(sizing_path))
     return {"figures": results, "small": small, "transimpedance": transimpedance, "ac_band": response.AC_BAND,
             "pole_ceiling": response.POLE_CEILING, "noisiest": noisiest, "budget": budget, "hungriest": hungriest,
             "silicon_supplies": silicon_rows(supplies), "faults": faults,
             "fault_corners": fault_corners,
-            "area_table": area.markdown(table), "area": table}
+            "area_table": channel_area.markdown(table), "area": table}
 
 
 def silicon_rows(supplies):
@@ -241,11 +244,11 @@ def main(argv=None):
         "change_low": min(changes), "change_high": max(changes),
         "flicker_e": math.sqrt(flicker.power) / measurement.hand_gain,
         "gamma_table": noise.gamma_table(measurement.gammas),
-        "run": (f"`python -m carrel.analysis.report` on {revision()}, {arguments.workers} workers, {minutes:.1f} min"
+        "run": (f"`python -m designs.preamp.analysis.report` on {revision()}, {arguments.workers} workers, {minutes:.1f} min"
                 + (", with the committed gm/ID tables" if arguments.skip_tables else "")),
         "results": results, "detectors": DETECTORS, "groups": list(ENC_GROUPS), "checks": rows, "fits": fit,
         "measurement": measurement, "noise_table": noise_table, "tables": table_summary(),
-        "tolerance": checks.TOLERANCE, "noise_tolerance": noise.TOLERANCE,
+        "tolerance": cell_checks.TOLERANCE, "noise_tolerance": noise.TOLERANCE,
         "channel": channel, "channel_findings": dc.findings(channel), "ramp": dc.RAMP, "settle": dc.SETTLE,
         "early": dc.EARLY} | study)
     print(f"wrote {arguments.note} in {minutes:.1f} min")

@@ -2,8 +2,10 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from carrel.analysis import corners, dc, noise, opoint, spice
-from carrel.netlist import channel_netlists, load_sizing
+from carrel.analysis import checks, corners, noise, poles, spice
+from designs import preamp
+from designs.preamp.analysis import dc
+from designs.preamp.netlist import channel_netlists, load_sizing
 
 ELECTRON = noise.ELECTRON
 CHARGE = -40e-15
@@ -125,50 +127,11 @@ def noise_deck(corner, netlist_path, stand_ins, nodeset=""):
                       "setplot noise2", "print all", ".endc", ".end"]) + "\n"
 
 
-def stand_ins(netlist_path, corner, folder, header=None):
-    """Noise-only 4kT/R stand-ins across every xhigh_po body of the channel, as the analysis checks use.
-    The corner's model lines are carrel's own unless a header text is given."""
-    text = Path(netlist_path).read_text()
-    instances = noise.xhigh_po_instances(text, dc.CELL, dc.DUT)
-    header = header or corners.header(corner)
-    deck = "resistor copies\n" + header + opoint.passive_copies(instances) + opoint.control([], instances)
-    values = opoint.read(spice.run(deck, Path(folder) / "copies"), corner, [], instances).resistors
-    heads = noise.read_heads([instance for _, instance in instances], corner, Path(folder) / "heads", header)
-    return noise.body_stand_ins(text, values, heads, dc.CELL, dc.DUT)
-
-
-def source_of(generator, bodies):
-    """The device or resistor that a noise generator belongs to, as a path below the channel."""
-    for element, path in bodies.items():
-        if generator == element or generator.startswith(element + "_"):
-            return path.removeprefix(f"{dc.DUT}.")
-    parts = generator.split(".")
-    if parts[0] in ("m", "r") and len(parts) >= 3 and parts[1] == dc.DUT:
-        path = []
-        for part in parts[2:]:
-            # the kit's own instances inside a device cell end the path
-            if not part.startswith("x") or part == "x0" or part.startswith("xsky130"):
-                break
-            path.append(part)
-        if path:
-            return ".".join(path)
-    raise ResponseError(f"noise generator {generator!r} belongs to no device of the channel")
-
-
-def noise_sources(log, bodies, per_electron):
-    total, generators = noise.read_summary(log)
-    powers = {}
-    for generator, value in generators.items():
-        source = source_of(generator, bodies)
-        powers[source] = powers.get(source, 0.0) + value * value
-    return total / per_electron, {source: math.sqrt(power) / per_electron for source, power in powers.items()}
-
-
 # RUNS
 
 def small_detector(folder, netlist_path=dc.NETLIST, cdet=5e-12, workers=8, progress=print, nodesets=None):
     """The -40 fC pulse with the smaller detector, at every locked corner."""
-    chosen = corners.locked_corners()
+    chosen = preamp.locked_corners()
     nodesets = nodesets or {}
     jobs = {corner.name: (pulse_deck(corner, netlist_path, (CHARGE,), cdet, nodesets.get(corner.name, "")), ())
             for corner in chosen}
@@ -182,7 +145,7 @@ def figures(folder, netlist_path=dc.NETLIST, names=None, workers=8, with_noise=T
     per corner (from the DC table's operating point) steers each deck away from the solutions outside
     the rails that plain stepping can find."""
     nodesets = nodesets or {}
-    chosen = [corner for corner in corners.locked_corners() if names is None or corner.name in names]
+    chosen = [corner for corner in preamp.locked_corners() if names is None or corner.name in names]
     if CHARGE not in charges:
         raise ResponseError(f"the charges must hold the specification's {CHARGE:g} C")
     folder = Path(folder)
@@ -191,7 +154,7 @@ def figures(folder, netlist_path=dc.NETLIST, names=None, workers=8, with_noise=T
         jobs[f"pulses {corner.name}"] = (pulse_deck(corner, netlist_path, charges, nodeset=nodesets.get(corner.name, "")),
                                          ("supply",))
         if with_noise:
-            found = stand_ins(netlist_path, corner, folder / "stand_ins" / corner.name)
+            found = noise.stand_ins(netlist_path, corner, folder / "stand_ins" / corner.name, dc.CELL, dc.DUT)
             bodies[corner.name] = {item.element: item.path for item in found}
             jobs[f"noise {corner.name}"] = (noise_deck(corner, netlist_path, found, nodesets.get(corner.name, "")),
                                             ("onoise_total",))
@@ -204,7 +167,7 @@ def figures(folder, netlist_path=dc.NETLIST, names=None, workers=8, with_noise=T
         if with_noise:
             per_electron = result.pulse().peak / (-CHARGE / ELECTRON)
             log = (spice.job_folder(runs, f"noise {corner.name}") / "run.out").read_text()
-            result.enc, result.sources = noise_sources(log, bodies[corner.name], per_electron)
+            result.enc, result.sources = noise.noise_sources(log, bodies[corner.name], per_electron, dc.DUT)
         results.append(result)
     return results
 
@@ -249,7 +212,7 @@ def shorted_feedback(netlist_path, folder):
 def fault_figures(folder, cases, workers=8, progress=print, nodesets=None):
     """The -40 fC pulse of each (label, netlist, corner name)."""
     nodesets = nodesets or {}
-    jobs = {f"{label} {name}": (pulse_deck(corners.corner(name), netlist, (CHARGE,), nodeset=nodesets.get(name, "")), ())
+    jobs = {f"{label} {name}": (pulse_deck(preamp.corner(name), netlist, (CHARGE,), nodeset=nodesets.get(name, "")), ())
             for label, netlist, name in cases}
     found = spice.run_many(jobs, Path(folder) / "runs", workers, progress)
     return {(label, name): read_pulses(found[f"{label} {name}"], (CHARGE,), name)[0] for label, _, name in cases}
@@ -282,9 +245,8 @@ def ac_deck(corner, netlist_path, nodeset=""):
 
 def transimpedance(folder, netlist_path=dc.NETLIST, workers=8, progress=print, nodesets=None):
     """Poles of v(out) / i(in) with 15 pF and 1 pF, from a rational fit of an AC run at every corner."""
-    from carrel.analysis import checks, poles
     nodesets = nodesets or {}
-    chosen = corners.locked_corners()
+    chosen = preamp.locked_corners()
     jobs = {corner.name: (ac_deck(corner, netlist_path, nodesets.get(corner.name, "")), ()) for corner in chosen}
     root = Path(folder)
     spice.run_many(jobs, root, workers, progress, keep_logs=True)

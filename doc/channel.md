@@ -1,6 +1,6 @@
 # Preamplifier channel netlist
 
-The channel `preamp_channel` is three gain cells in a row, the bias cell that feeds them, five bias filters and the test-injection capacitor. It exists as a netlist only (`build/netlist/preamp_channel.spice`, from `carrel/netlist/preamp_channel.spice.j2`); the layout follows with the primitives. Every element is a kit device: no source, controlled source or ideal passive appears in any cell.
+The channel `preamp_channel` is three gain cells in a row, the bias cell that feeds them, five bias filters and the test-injection capacitor. It exists as a netlist only (`build/netlist/preamp_channel.spice`, from `designs/preamp/templates/preamp_channel.spice.j2`); the layout follows with the primitives. Every element is a kit device: no source, controlled source or ideal passive appears in any cell.
 
 | pin | direction | function |
 |---|---|---|
@@ -13,7 +13,7 @@ The channel `preamp_channel` is three gain cells in a row, the bias cell that fe
 
 ## Stages
 
-All three stages are renders of one template, `carrel/netlist/fbcell.spice.j2`. An option is present when its device is in the stage's section of `designs/preamp/sizing.toml`, and each option adds its bias pin.
+All three stages are renders of one template, `designs/preamp/templates/fbcell.spice.j2`. An option is present when its device is in the stage's section of `designs/preamp/sizing.toml`, and each option adds its bias pin.
 
 | option | devices | pin | stage 1 | stage 2 | stage 3 |
 |---|---|---|---|---|---|
@@ -24,7 +24,7 @@ All three stages are renders of one template, `carrel/netlist/fbcell.spice.j2`. 
 | feedback resistor | `feedback` | | Rf1, 9 kohm | Rf2, 27 kohm | Rf3, 10 kohm |
 | offset current | `offset`, a sink on the input node | vbo | | 7 uA | 20 uA |
 
-Stage 1 renders to the signed-off `fbcell` line for line, so the channel carries the same cell that `signoff/preamp.toml` judges. Stage 2 is `fbcell_stage2` and stage 3 `fbcell_stage3`. Every size comes from `carrel/analysis/sizing.py`, which writes `designs/preamp/sizing.toml` with the reason for each value.
+Stage 1 renders to the signed-off `fbcell` line for line, so the channel carries the same cell that `signoff/preamp.toml` judges. Stage 2 is `fbcell_stage2` and stage 3 `fbcell_stage3`. Every size comes from `designs/preamp/sizing.py`, which writes `designs/preamp/sizing.toml` with the reason for each value.
 
 The Miller capacitors set the pulse shape. Cm1 makes the stage-1 loop's pole independent of A1 and holds down the input step of a large charge, which the weak-inversion input device would otherwise turn into a gain that grows with the charge. Cm2 sets the stage-2 pole, and with it a rise time near 7 ns, slow enough to keep the input device's series noise in the specification's budget. Rf2 / Rs2 is 4.5, which stage 2's finite loop gain brings to about -3.5 to -3.9 (closed-loop AC in the review of the channel sizing), and stage 3 runs at -1.
 
@@ -66,6 +66,6 @@ The DC table in `doc/analysis.md` (Channel operating point) gives every node, de
 
 Rise, gain, ENC and supply current meet the specification at every corner, and the rise misses its 8 ns target at ss_hh_85 and ff_hh_85_1v14. ENC misses its 2600 e- target at every 85 C corner. Linearity misses at nine corners, worst at -40 C, and stands in `signoff/pending` with the attempts that were made. The figures of this table are the analysis's (five charges); the benches that signoff runs give the same picture (`doc/schematic_results.md`). The trade between them runs through Cm1: a larger Cm1 holds the input step of a large charge and improves linearity, and costs ENC because the gain falls faster than the noise.
 
-Every operating point of the analysis is taken only when it lies inside the rails. The DC table tries source stepping, gmin stepping and plain Newton in turn (`carrel/analysis/dc.py`), because each of them landed at some corner and sizing on a solution with nodes at several volts, and the pulse, noise and supply decks start from a nodeset of every node of that point. The signoff benches cannot choose a method per corner, so every one of them includes `benches/channel_nodeset.spice`, a nodeset of every named net at its tt_27 level, generated from this table's tt_27 point (`python -m carrel.benches.nodeset`). The kit's xhigh_po body turns to a negative resistance beyond about 10 V across a segment, which is what allows those solutions.
+Every operating point of the analysis is taken only when it lies inside the rails. The DC table tries source stepping, gmin stepping and plain Newton in turn (`designs/preamp/analysis/dc.py`), because each of them landed at some corner and sizing on a solution with nodes at several volts, and the pulse, noise and supply decks start from a nodeset of every node of that point. The signoff benches cannot choose a method per corner, so every one of them includes `benches/channel_nodeset.spice`, a nodeset of every named net at its tt_27 level, generated from this table's tt_27 point (`python -m designs.preamp.nodeset`). The kit's xhigh_po body turns to a negative resistance beyond about 10 V across a segment, which is what allows those solutions.
 
 Without its start-up switch the core stays off through the supply ramp at 11 of the 15 corners, and the channel then rests with no load current. Leakage starts it at tt_85, ff_85, fs_85 and ff_hh_85_1v14. The operating point finds the running state at every corner even without the switch, so only the ramp shows the fault. A test keeps the tt_27 case (`tests/test_dc.py`). These runs were made on a copy of the first channel sizes with the switch line removed, outside the analysis; the test repeats the tt_27 case on every build.

@@ -23,7 +23,7 @@ The cascode is there because the input device's gm/gds at L = 0.35 um is only 45
 
 ## Sizes
 
-Sizes live in `designs/preamp/sizing.toml`, which both the netlist template and the layout generator read. `carrel/analysis/sizing.py` writes it from the choices of the channel sizing, each with its reason (the channel's note).
+Sizes live in `designs/preamp/sizing.toml`, which both the netlist template and the layout generator read. `designs/preamp/sizing.py` writes it from the choices of the channel sizing, each with its reason (the channel's note).
 
 | device | kit cell | size | operating point at tt_27 |
 |---|---|---|---|

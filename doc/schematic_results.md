@@ -24,7 +24,7 @@ Our own measurement code in the decks (baseline, peak, 10-90% edges, the least-s
 
 ## Operating point
 
-The kit's xhigh_po body turns to a negative resistance beyond about 10 V across a segment, which allows solutions with nodes volts outside the rails. We saw them from plain Newton at tt_m40, from gmin stepping in two of 40 mismatch samples at tt_27 (6.7 mA, the output at -0.93 V), from a nodeset of only the four signal nets in the impulse transient at ss_85 and ss_ll_m40, and from gmin stepping at reltol 1e-4 as an error printed on the way, which voids a run in signoff. Every bench now includes `benches/channel_nodeset.spice`, a nodeset of every named net at its tt_27 level to 10 mV, generated from the DC table's tt_27 point by `python -m carrel.benches.nodeset`. With it every run of this page converged without an error at every corner and sample. The start-up bench sets no node and shows that the supply ramp reaches the same point.
+The kit's xhigh_po body turns to a negative resistance beyond about 10 V across a segment, which allows solutions with nodes volts outside the rails. We saw them from plain Newton at tt_m40, from gmin stepping in two of 40 mismatch samples at tt_27 (6.7 mA, the output at -0.93 V), from a nodeset of only the four signal nets in the impulse transient at ss_85 and ss_ll_m40, and from gmin stepping at reltol 1e-4 as an error printed on the way, which voids a run in signoff. Every bench now includes `benches/channel_nodeset.spice`, a nodeset of every named net at its tt_27 level to 10 mV, generated from the DC table's tt_27 point by `python -m designs.preamp.nodeset`. With it every run of this page converged without an error at every corner and sample. The start-up bench sets no node and shows that the supply ramp reaches the same point.
 
 ## Results
 
@@ -72,7 +72,7 @@ The deviation comes from the top of the pulse. For -150 fC at fs_m40 the stage-1
 
 ## Proofs
 
-`python -m carrel.analysis.proofs` (`make proofs`, and the last step of `make test`) runs the impulse and noise benches through `signoff sim` at tt_27 with 15 pF and compares them with the models.
+`python -m designs.preamp.analysis.proofs` (`make proofs`, and the last step of `make test`) runs the impulse and noise benches through `signoff sim` at tt_27 with 15 pF and compares them with the models.
 
 | proof | bench | model | error | tolerance |
 |---|---|---|---|---|
