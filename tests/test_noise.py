@@ -13,6 +13,7 @@ from designs.preamp.analysis import bench, gain_cell, stage_noise
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 KT = noise.BOLTZMANN * (27 + noise.KELVIN)
+BAND = stage_noise.BAND
 RESISTOR_GROUPS = ("shift resistor", "feedback resistor", "stage-2 input resistor",
                    "xrrefs via vbs", "xrrefc via vbc", "xrcb via vbc")
 
@@ -64,6 +65,18 @@ def test_network_matches_poles(point):
 
 # HAND FORMULA
 
+def test_grid_spans_its_band():
+    frequencies = noise.grid((1e3, 1e6), points=10)
+    assert frequencies[0] == pytest.approx(1e3) and frequencies[-1] == pytest.approx(1e6)
+    assert len(frequencies) == 31
+
+
+@pytest.mark.parametrize("band", [(1e6, 1e3), (0.0, 1e9), (1e3, 1e3)])
+def test_a_band_that_runs_nowhere_fails(band):
+    with pytest.raises(noise.NoiseError, match="band"):
+        noise.grid(band)
+
+
 def test_resistor_with_capacitor_is_kt_over_c():
     ohms, farads = 100e3, 1e-12
     conductance, capacitance = sympy.symbols("g c", positive=True)
@@ -71,9 +84,9 @@ def test_resistor_with_capacitor_is_kt_over_c():
                              poles.Element("C", "out", poles.GROUND, capacitance)],
                             {conductance: 1 / ohms, capacitance: farads})
     term = noise.Term("r", ("xr",), noise.white(4 * KT / ohms), network.between("out", poles.GROUND))
-    power = noise.shares([term])[0].power
+    power = noise.shares([term], BAND)[0].power
     corner = 1 / (2 * math.pi * ohms * farads)
-    band = 2 / math.pi * (math.atan(noise.HIGHEST / corner) - math.atan(noise.LOWEST / corner))
+    band = 2 / math.pi * (math.atan(BAND[1] / corner) - math.atan(BAND[0] / corner))
     assert power == pytest.approx(KT / farads * band, rel=1e-4)
     assert power == pytest.approx(KT / farads, rel=0.005)
 

@@ -37,6 +37,11 @@ def channel_text():
 
 # COEFFICIENTS
 
+def test_kinds_at_a_corner_name_fail(tmp_path):
+    with pytest.raises(silicon.SiliconError, match="not at 'tt_85'"):
+        silicon.kinds(opoint.instances(KINDS[0] + "\n"), "tt_85", None, tmp_path)
+
+
 def test_corner_name_without_a_header_fails(tmp_path):
     with pytest.raises(silicon.SiliconError, match="need a header text"):
         silicon.read_kit("tt_85", tmp_path)

@@ -12,7 +12,6 @@ BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 KELVIN = 273.15
 
-LOWEST, HIGHEST = 1e3, 1e9              # Hz, the band of the specification
 HAND_POINTS = 200                       # per decade, trapezoid over f
 SPICE_POINTS = 50                       # per decade of the ngspice .noise
 TOLERANCE = 0.25                        # on rms, per judged group and on ENC
@@ -51,9 +50,13 @@ class Share:
     power: float                # V^2 at the output over the band
 
 
-def grid(points=HAND_POINTS):
-    decades = math.log10(HIGHEST / LOWEST)
-    return numpy.logspace(math.log10(LOWEST), math.log10(HIGHEST), int(round(decades * points)) + 1)
+def grid(band, points=HAND_POINTS):
+    """Frequencies from band[0] to band[1] (Hz), points a decade."""
+    lowest, highest = band
+    if not 0 < lowest < highest:
+        raise NoiseError(f"the band {band!r} runs from no positive frequency to a higher one")
+    decades = math.log10(highest / lowest)
+    return numpy.logspace(math.log10(lowest), math.log10(highest), int(round(decades * points)) + 1)
 
 
 def output_power(term, frequencies):
@@ -63,8 +66,8 @@ def output_power(term, frequencies):
     return float(numpy.trapezoid(spectrum, frequencies))
 
 
-def shares(terms, points=HAND_POINTS):
-    frequencies = grid(points)
+def shares(terms, band, points=HAND_POINTS):
+    frequencies = grid(band, points)
     return [Share(term.name, term.devices, output_power(term, frequencies)) for term in terms]
 
 

@@ -240,6 +240,8 @@ def kinds_deck(keys, corner):
 def kinds(instances, corner, kit, folder):
     """Body and heads of every distinct instance line, measured at the heads' tnom, where ngspice
     gives the heads their nominal value. The body has no temperature dependence in ngspice."""
+    if not isinstance(corner, corners.Corner):
+        raise SiliconError(f"the kinds are measured at a corner of the specification, not at {corner!r}")
     counts = {}
     for instance in instances:
         key = kind_key(instance)

@@ -142,7 +142,7 @@ def elements(options, values, prefix="", source=None, output=None, shared=None):
 
 
 def device_nodes(options, prefix="", output=None):
-    """Drain and source node of every MOS role, as cell() stamps them."""
+    """Drain and source node of every MOS role, as elements() stamps them."""
     lower = f"{prefix}mid" if options.cascode else f"{prefix}drain"
     gate = f"{prefix}gate" if options.shift else f"{prefix}drain"
     out = output or f"{prefix}out"

@@ -15,6 +15,8 @@
 
 Every cell is extracted with `parasitics = "rc"`, so the benches see wire resistance as well as capacitance. Magic's resistance extraction runs on every cell we have, the resistor and MIM test cells included, so no cell keeps capacitance-only extraction.
 
+Magic's resistance extraction does not repeat to the byte. Every extraction of the same fbcell GDS gave the same resistor and capacitor values but another numbering of the wiring nodes, and the fbcell rows moved by up to 0.2 mV with it. At fs_m40 the load headroom read 313.52 mV in the whole `.ci/run` of commit f7d2697 and 313.35 mV in two `signoff sim signoff/preamp.toml fbcell_loop --corner fs_m40` runs of the same tree, and 313.44 mV in the `.ci/run` of commit b013f6e, whose GDS is the same record for record.
+
 ## Sign-off time
 
 These figures come from one run of `.ci/run` on a clean clone of commit dccdcfd, with an empty HOME, on the 8-core machine (2026-12-23), with RC extraction on every cell. The check times are the `seconds` of each check in report.json, and the phase times are what `.ci/run` and `make test` printed. The capacitance-only run of commit 0b69682 is given beside it.
