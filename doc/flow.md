@@ -15,7 +15,7 @@
 
 Every cell is extracted with `parasitics = "rc"`, so the benches see wire resistance as well as capacitance. Magic's resistance extraction runs on every cell we have, the resistor and MIM test cells included, so no cell keeps capacitance-only extraction.
 
-Magic's resistance extraction does not repeat to the byte. Every extraction of the same fbcell GDS gave the same resistor and capacitor values but another numbering of the wiring nodes, and the fbcell rows moved by up to 0.2 mV with it. At fs_m40 the load headroom read 313.52 mV in the whole `.ci/run` of commit f7d2697 and 313.35 mV in two `signoff sim signoff/preamp.toml fbcell_loop --corner fs_m40` runs of the same tree, and 313.44 mV in the `.ci/run` of commit b013f6e, whose GDS is the same record for record.
+Magic's resistance extraction does not repeat to the byte. The nine extractions of the fbcell GDS that we compared (the runs below and one `signoff run --only pex` of f7d2697) held the same resistor and capacitor values but another numbering of the wiring nodes each time, and the fbcell rows can move by up to 0.2 mV with it. The load headroom at fs_m40 read 313.52 mV in the whole `.ci/run` of commit f7d2697 and 313.35 mV in three `signoff sim signoff/preamp.toml fbcell_loop --corner fs_m40` runs of that tree. On commits b013f6e and bffcce6, whose fbcell GDS is the same as f7d2697's record for record, it read 313.44 mV in both whole `.ci/run`s, and 313.44 and 313.35 mV in two such runs of bffcce6.
 
 ## Sign-off time
 
