@@ -13,7 +13,7 @@ from designs.preamp.analysis import bench, gain_cell, stage_noise
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 KT = noise.BOLTZMANN * (27 + noise.KELVIN)
-BAND = stage_noise.BAND
+BAND = preamp.NOISE_BAND
 RESISTOR_GROUPS = ("shift resistor", "feedback resistor", "stage-2 input resistor",
                    "xrrefs via vbs", "xrrefc via vbc", "xrcb via vbc")
 

@@ -7,6 +7,7 @@ ROOT = HERE.parents[1]
 LIMITS = ROOT / "signoff/preamp.limits.toml"
 SIZING = HERE / "sizing.toml"
 NETLISTS = ROOT / "build/netlist"
+NOISE_BAND = (1e3, 1e9)                 # Hz, the band of the specification
 
 
 def locked_corners():

@@ -15,7 +15,7 @@ from pathlib import Path
 from carrel.analysis import checks, corners, noise, opoint, poles, spice
 from carrel.benches.noise import name_of
 from designs import preamp
-from designs.preamp.analysis import channel, dc, gain_cell, stage_noise
+from designs.preamp.analysis import channel, dc, gain_cell
 
 CORNER = "tt_27"
 WHERE = "tt_27 cdet=15p cload=1p"
@@ -454,7 +454,7 @@ def prove(folder=FOLDER, progress=print):
     per_electron = abs(model_gain) * 1e-3 / 1e-15 * ELECTRON
     groups = hand_groups(hand_terms, values)
     hand = dict.fromkeys(groups, 0.0)
-    for share in noise.shares(hand_terms, stage_noise.BAND):
+    for share in noise.shares(hand_terms, preamp.NOISE_BAND):
         hand[below_channel(share.name)] += share.power / per_electron ** 2
     rows = compare_noise(hand, assign(figures.elements, groups), figures.enc, math.sqrt(sum(hand.values())))
     passed = gain.passed and all(row.passed for row in rows)

@@ -68,7 +68,7 @@ def evaluate(corner, point, device_noise, bias=True):
                            gain_cell.input_impedance(bench.OPTIONS, values),
                            {cdet: loop(values, cdet) for cdet in DETECTORS})
     terms, _ = stage_noise.stage_terms(point, corner, device_noise, DETECTORS[-1], references=references, values=values)
-    shares = {share.name: share.power for share in noise.shares(terms, stage_noise.BAND)}
+    shares = {share.name: share.power for share in noise.shares(terms, preamp.NOISE_BAND)}
     gain = noise.per_electron(figures.loops[DETECTORS[-1]].peak, CHARGE)
     figures.enc = math.sqrt(sum(shares.values())) / gain
     for group, names in ENC_GROUPS.items():

@@ -13,7 +13,6 @@ CHARGES = (-5e-15, -20e-15, -40e-15, -80e-15, -150e-15)
 PULSE = 50e-12                          # s, width of the current pulse that stands in for an impulse
 DELAY = 5e-9
 STEP, STOP = 20e-12, 250e-9
-NOISE_BAND = (1e3, 1e9)
 NOISE_POINTS = 40                       # per decade
 # At the default reltol the operating point is off by about a millivolt, and the slow vbp filter then
 # drifts the output through the transient by enough to move the peak of a 5 fC pulse by 3%.
@@ -120,7 +119,7 @@ def read_pulses(found, charges, corner_name):
 
 
 def noise_deck(corner, netlist_path, stand_ins, nodeset=""):
-    low, high = NOISE_BAND
+    low, high = preamp.NOISE_BAND
     return "\n".join(["preamp_channel noise", corners.header(corner).rstrip(),
                       bench(netlist_path, nodeset, "* XHIGH_PO BODY NOISE\n" + noise.stand_in_text(stand_ins)).rstrip(),
                       ".control", f"noise v(out) ICHARGE dec {NOISE_POINTS} {low:g} {high:g} 1",

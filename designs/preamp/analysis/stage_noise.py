@@ -11,7 +11,6 @@ from designs import preamp
 from designs.preamp.analysis import bench, gain_cell
 
 CHARGE = bench.CHARGE
-BAND = (1e3, 1e9)                       # Hz, the band of the specification
 TRANSIENT = (20e-12, 150e-9)            # step, stop
 
 
@@ -92,7 +91,7 @@ def spice_deck(corner, stand_ins, cdet, charge=CHARGE, points=noise.SPICE_POINTS
     step, stop = TRANSIENT
     extra = ("\n* DETECTOR AND CHARGE\n" + bench.detector(cdet) + bench.charge_source(charge)
              + "\n* XHIGH_PO BODY NOISE\n" + noise.stand_in_text(stand_ins))
-    control = (f"noise v(out) IIN dec {points} {BAND[0]:g} {BAND[1]:g} 1\n"
+    control = (f"noise v(out) IIN dec {points} {preamp.NOISE_BAND[0]:g} {preamp.NOISE_BAND[1]:g} 1\n"
                "setplot noise2\nprint all\n"
                f"tran {step:g} {stop:g} 0 {step:g}\n" + bench.peak_control("spice"))
     return bench.deck(corner, extra, control)
@@ -141,7 +140,7 @@ def measure(corner_name, folder, cdet=15e-12):
     device_noise = noise.read_device_noise(point, corner, folder / "devices", bench.NETLIST, bench.CELL,
                                             bench.circuit_text(), bench.DUT)
     terms, values = stage_terms(point, corner, device_noise, cdet)
-    hand = noise.shares(terms, BAND)
+    hand = noise.shares(terms, preamp.NOISE_BAND)
     peak = poles.impulse(gain_cell.closed_loop(bench.OPTIONS, values, cdet), CHARGE, width=bench.PULSE_WIDTH).peak
 
     whole = Path(bench.NETLIST).read_text() + "\n" + bench.circuit_text()
