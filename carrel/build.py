@@ -3,6 +3,7 @@ import importlib
 from pathlib import Path
 
 from carrel.devices.cells import device_cells
+from carrel.primitives.cells import primitive_cells
 
 
 def write(cells, root, only=None):
@@ -21,9 +22,9 @@ def write(cells, root, only=None):
 
 
 def build(root, only=None, designs=()):
-    """The library's device cells and the cells of each design, given as the name of a module whose
-    cells() returns them."""
-    cells = device_cells()
+    """The library's device and primitive cells and the cells of each design, given as the name of
+    a module whose cells() returns them."""
+    cells = device_cells() | primitive_cells()
     for name in designs:
         cells |= importlib.import_module(name).cells()
     return write(cells, root, only)

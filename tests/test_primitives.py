@@ -1,0 +1,112 @@
+import klayout.db as kdb
+import pytest
+
+from carrel.primitives.array import Group, PrimitiveError, mos_array
+from carrel.primitives.cells import primitives
+from carrel.primitives.diffpair import diffpair
+from carrel.primitives.mirror import mirror, palindrome
+from carrel.tech import KitError
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return primitives()
+
+
+def _gates(canvas):
+    layout = canvas.layout
+    poly = kdb.Region(canvas.cell.begin_shapes_rec(layout.layer(66, 20)))
+    diff = kdb.Region(canvas.cell.begin_shapes_rec(layout.layer(65, 20)))
+    return list((poly & diff).merged().each())
+
+
+@pytest.mark.parametrize("name", ["prim_mirror", "prim_mirror_1to4", "prim_diffpair", "prim_mos_array", "prim_native_array"])
+def test_layout_gates_equal_the_netlist(cells, name):
+    primitive = cells[name]
+    gates = _gates(primitive.canvas)
+    fingers = sum(device.nf for _, device, _ in primitive.devices)
+    assert len(gates) == fingers
+    for _, device, _ in primitive.devices:
+        assert round(device.finger_width * 1000) == primitive.plan.finger
+        assert round(device.l * 1000) == primitive.plan.length
+    sizes = {(gate.bbox().width(), gate.bbox().height()) for gate in gates}
+    assert sizes == {(primitive.plan.length, primitive.plan.finger)}
+    lines = [line for line in primitive.netlist.splitlines() if line.startswith("X")]
+    assert len(lines) == len(primitive.devices)
+
+
+@pytest.mark.parametrize("name", ["prim_mirror", "prim_mirror_1to4", "prim_diffpair", "prim_mos_array", "prim_native_array"])
+def test_ports_are_labelled_on_met3_lines_of_the_grid(cells, name):
+    primitive = cells[name]
+    column = primitive.grids.column
+    assert sorted(primitive.canvas.pins) == sorted(primitive.ports)
+    for port, pieces in primitive.canvas.pins.items():
+        assert [metal for metal, _ in pieces] == ["met3"]
+        centre = pieces[0][1].center().x
+        assert (centre - column // 2) % column == 0, f"{name}: port {port} at x = {centre} nm is off the met3 grid"
+
+
+def _centroid(primitive, letter):
+    places = [(row, first) for row, first, slot in primitive.slots if slot == letter]
+    return (sum(row for row, _ in places) / len(places), sum(first for _, first in places) / len(places))
+
+
+def test_the_pair_and_the_mirrors_share_their_centroids(cells):
+    for name in ("prim_diffpair", "prim_mirror", "prim_mirror_1to4", "prim_mos_array"):
+        assert _centroid(cells[name], "A") == _centroid(cells[name], "B"), name
+
+
+def test_the_mirror_counts_its_ratio(cells):
+    counts = {name: device.nf for name, device, _ in cells["prim_mirror_1to4"].devices}
+    assert counts["output"] == 4 * counts["reference"]
+    assert palindrome({"A": 1, "B": 4}) == "BBABB"
+    assert palindrome({"A": 2, "B": 2}) == "BAAB"
+
+
+def test_a_pair_with_an_odd_unit_count_stops():
+    with pytest.raises(PrimitiveError, match="even unit count"):
+        diffpair("pair", "nfet_01v8_lvt", 2000, 500, units=3)
+    with pytest.raises(PrimitiveError, match="even unit count"):
+        diffpair("pair", "nfet_01v8_lvt", 2000, 500, units=0)
+
+
+def test_a_ratio_that_the_array_cannot_hold_stops():
+    with pytest.raises(PrimitiveError, match="2.5 output units"):
+        mirror("m", "nfet_01v8_lvt", 4000, 1000, ratio=2.5)
+    with pytest.raises(PrimitiveError, match="at most one odd count"):
+        mirror("m", "nfet_01v8_lvt", 4000, 1000, ratio=3)
+    with pytest.raises(PrimitiveError, match="do not split into 2 rows"):
+        mirror("m", "nfet_01v8_lvt", 4000, 1000, ratio=4, reference_units=1, rows=2)
+
+
+def test_another_kit_stops():
+    with pytest.raises(KitError, match="nokit"):
+        mirror("m", "nfet_01v8_lvt", 4000, 1000, ratio=1, reference_units=2, kit="nokit")
+    with pytest.raises(KitError, match="nokit"):
+        diffpair("pair", "nfet_01v8_lvt", 2000, 500, units=2, kit="nokit")
+
+
+def test_an_array_refuses_rows_it_cannot_draw():
+    groups = {"A": Group("ma", "da", "ga", "vss"), "B": Group("mb", "db", "gb", "tail")}
+    with pytest.raises(PrimitiveError, match="share their source"):
+        mos_array("a", "nfet_01v8_lvt", 2000, 500, groups, ["AB"], "vss")
+    same = {"A": Group("ma", "da", "ga", "vss"), "B": Group("mb", "db", "gb", "vss")}
+    with pytest.raises(PrimitiveError, match="same number of units"):
+        mos_array("a", "nfet_01v8_lvt", 2000, 500, same, ["AB", "ABA"], "vss")
+    with pytest.raises(PrimitiveError, match="no group for pattern letters C"):
+        mos_array("a", "nfet_01v8_lvt", 2000, 500, same, ["ABC"], "vss")
+    # a source and two drains need three tracks, which a finger of 1395 nm just holds
+    mos_array("a", "nfet_01v8_lvt", 1395, 500, same, ["AB"], "vss")
+    with pytest.raises(PrimitiveError, match="1390 nm finger holds 2 source and drain tracks, and a row needs 3"):
+        mos_array("a", "nfet_01v8_lvt", 1390, 500, same, ["AB"], "vss")
+    with pytest.raises(PrimitiveError, match="dummy"):
+        mos_array("a", "nfet_01v8_lvt", 2000, 500, same, ["AB"], "vss", dummies=0)
+    with pytest.raises(PrimitiveError, match="are not the nets"):
+        mos_array("a", "nfet_01v8_lvt", 2000, 500, same, ["AB"], "vss", ports=["da", "db"])
+
+
+def test_a_native_row_draws_the_thick_oxide_device():
+    groups = {"A": Group("follower", "vdd", "gate", "out")}
+    native = mos_array("native", "nfet_03v3_nvt", 2000, 500, groups, ["AA"], "vss")
+    assert "sky130_fd_pr__nfet_03v3_nvt" in native.netlist
+    assert len(_gates(native.canvas)) == 4 + 4
