@@ -110,3 +110,11 @@ def test_a_native_row_draws_the_thick_oxide_device():
     native = mos_array("native", "nfet_03v3_nvt", 2000, 500, groups, ["AA"], "vss")
     assert "sky130_fd_pr__nfet_03v3_nvt" in native.netlist
     assert len(_gates(native.canvas)) == 4 + 4
+
+
+@pytest.mark.parametrize("pattern", [["AB", "AA"], ["AA", "AB"]])
+def test_the_row_with_the_most_gates_sets_the_row_plan(pattern):
+    groups = {"A": Group("ma", "da", "ga", "vss"), "B": Group("mb", "db", "gb", "vss")}
+    array = mos_array("a", "nfet_01v8_lvt", 2000, 500, groups, pattern, "vss")
+    assert array.plan.gate_tracks == 2
+    assert len(_gates(array.canvas)) == sum(device.nf for _, device, _ in array.devices)
