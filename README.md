@@ -16,7 +16,7 @@ make analysis # rewrites designs/preamp/sizing.toml from designs/preamp/sizing.p
               # (about 7 min on 8 cores)
 ```
 
-`make test` runs every step even when one fails, and fails when any of them does. CI runs `.ci/run`, which checks the tools, runs `make` and `make test`, prints `signoff/pending` and prints the minutes each phase took. It took 11.6 minutes on 8 cores on a clean clone of commit b013f6e, most of it the channel's benches (`doc/flow.md`).
+`make test` runs every step even when one fails, and fails when any of them does. CI runs `.ci/run`, which checks the tools, runs `make` and `make test`, prints `signoff/pending` and prints the minutes each phase took. It took 12.9 minutes on 8 cores on a clean clone of commit 928b121, most of it the channel's benches (`doc/flow.md`).
 
 ## Tools the project needs
 
