@@ -1,6 +1,6 @@
 import klayout.db as kdb
 
-from carrel.tech import LABEL_OF, LAYERS, PIN_OF, rule
+from carrel.tech import LABEL_OF, LAYERS, PIN_OF, rule_nm
 
 DBU = 0.001
 
@@ -10,10 +10,6 @@ def nm(um):
     if value % 5:
         value = 5 * round(value / 5)
     return value
-
-
-def rule_nm(name):
-    return nm(rule(name))
 
 
 def snap(value, up=True):

@@ -4,20 +4,11 @@ import klayout.db as kdb
 
 from carrel.devices.draw import rule_nm, snap
 from carrel.tech import rule
+from carrel.tech.grids import CUTS, METALS
 
-METALS = ["li", "met1", "met2", "met3", "met4"]
 WIDTH = {"li": "li.1", "met1": "m1.1", "met2": "m2.1", "met3": "m3.1", "met4": "m4.1"}
 SPACE = {"li": "li.3", "met1": "m1.2", "met2": "m2.2", "met3": "m3.2", "met4": "m4.2"}
 AREA = {"li": "li.6", "met1": "m1.6", "met2": "m2.6", "met3": "m3.6", "met4": "m4.4"}
-
-# CUTS BETWEEN NEIGHBOURING METALS
-# cut layer, size, spacing, enclosure below and above on two opposite edges
-CUTS = {
-    ("li", "met1"): ("mcon", "ct.1", "ct.2", None, "m1.5"),
-    ("met1", "met2"): ("via", "via.1a", "via.2", "via1.5a", "m2.5"),
-    ("met2", "met3"): ("via2", "via2.1a", "via2.2", "via2.5", "m3.4"),
-    ("met3", "met4"): ("via3", "via3.1a", "via3.2", "via3.5", "m4.3"),
-}
 
 
 def width(layer):
@@ -53,8 +44,8 @@ def via_stack(canvas, x, y, bottom, top, columns=1, rows=1):
         raise ValueError(f"a via stack runs upwards, not from {bottom} to {top}")
     pads = {}
     for lower, upper in zip(METALS[first:last], METALS[first + 1:last + 1]):
-        layer, size_rule, space_rule, below_rule, above_rule = CUTS[(lower, upper)]
-        size, gap = rule_nm(size_rule), rule_nm(space_rule)
+        cut = CUTS[(lower, upper)]
+        size, gap = cut.size, cut.space
         array_x = columns * size + (columns - 1) * gap
         array_y = rows * size + (rows - 1) * gap
         left, bottom_edge = snap(x - array_x // 2, up=False), snap(y - array_y // 2, up=False)
@@ -62,9 +53,9 @@ def via_stack(canvas, x, y, bottom, top, columns=1, rows=1):
             for row in range(rows):
                 cx = left + column * (size + gap)
                 cy = bottom_edge + row * (size + gap)
-                canvas.rect(layer, cx, cy, cx + size, cy + size)
-        for metal, enclosure_rule in ((lower, below_rule), (upper, above_rule)):
-            enclosure = rule_nm(enclosure_rule) if enclosure_rule else 0
+                canvas.rect(cut.layer, cx, cy, cx + size, cy + size)
+        # Each pad takes the enclosure of the cut's long sides all round.
+        for metal, enclosure in ((lower, cut.lower[1]), (upper, cut.upper[1])):
             if metal == "li":
                 enclosure = rule_nm("li.5")
             side_x = _pad(metal, array_x + 2 * enclosure)

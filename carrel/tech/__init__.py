@@ -1,5 +1,5 @@
 from carrel.tech.layers import LABEL_OF, LAYERS, PIN_OF
-from carrel.tech.rules import RULES, Rule, rule
+from carrel.tech.rules import RULES, Rule, rule, rule_nm
 
 KIT = "sky130A"
 GRID = 0.005  # manufacturing grid, um
@@ -15,4 +15,4 @@ def require_kit(kit):
     return kit
 
 
-__all__ = ["GRID", "KIT", "KitError", "LABEL_OF", "LAYERS", "PIN_OF", "RULES", "Rule", "require_kit", "rule"]
+__all__ = ["GRID", "KIT", "KitError", "LABEL_OF", "LAYERS", "PIN_OF", "RULES", "Rule", "require_kit", "rule", "rule_nm"]

@@ -5,13 +5,9 @@ from dataclasses import dataclass
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.template import NativeInstanceTemplate
 
-from carrel.tech.rules import rule
+from carrel.tech.rules import rule, rule_nm
 
 LIBRARY = "carrel"
-
-
-def nm(name):
-    return int(round(rule(name) * 1000))
 
 
 # WIRES
@@ -32,14 +28,14 @@ def _wires():
     # li and met1 hold an mcon; met1 also holds a via beside its wire with via.4a on both sides,
     # met2 a via2 with via2.4, met3 a via2 with m3.4 and met4 a via3 with m4.3.
     return {
-        "li": Wire("li", max(nm("li.1"), nm("ct.1")), nm("li.3"), ("li.1", "ct.1", "li.3")),
-        "met1": Wire("met1", max(nm("via.1a") + 2 * nm("via.4a"), nm("ct.1") + 2 * nm("m1.4")), nm("m1.2"),
+        "li": Wire("li", max(rule_nm("li.1"), rule_nm("ct.1")), rule_nm("li.3"), ("li.1", "ct.1", "li.3")),
+        "met1": Wire("met1", max(rule_nm("via.1a") + 2 * rule_nm("via.4a"), rule_nm("ct.1") + 2 * rule_nm("m1.4")), rule_nm("m1.2"),
                      ("via.1a", "via.4a", "ct.1", "m1.4", "m1.2")),
-        "met2": Wire("met2", max(nm("via2.1a") + 2 * nm("via2.4"), nm("via.1a") + 2 * nm("m2.4")), nm("m2.2"),
+        "met2": Wire("met2", max(rule_nm("via2.1a") + 2 * rule_nm("via2.4"), rule_nm("via.1a") + 2 * rule_nm("m2.4")), rule_nm("m2.2"),
                      ("via2.1a", "via2.4", "via.1a", "m2.4", "m2.2")),
-        "met3": Wire("met3", max(nm("via2.1a") + 2 * nm("m3.4"), nm("via3.1a") + 2 * nm("via3.4")), nm("m3.2"),
+        "met3": Wire("met3", max(rule_nm("via2.1a") + 2 * rule_nm("m3.4"), rule_nm("via3.1a") + 2 * rule_nm("via3.4")), rule_nm("m3.2"),
                      ("via2.1a", "m3.4", "via3.1a", "via3.4", "m3.2")),
-        "met4": Wire("met4", max(nm("via3.1a") + 2 * nm("m4.3"), nm("m4.1")), nm("m4.2"),
+        "met4": Wire("met4", max(rule_nm("via3.1a") + 2 * rule_nm("m4.3"), rule_nm("m4.1")), rule_nm("m4.2"),
                      ("via3.1a", "m4.3", "m4.1", "m4.2")),
     }
 
@@ -62,12 +58,12 @@ class Cut:
 
 def _cuts():
     return {
-        ("li", "met1"): Cut("mcon", nm("ct.1"), nm("ct.2"), (0, 0), (nm("m1.4"), nm("m1.5")), ("ct.1", "ct.2", "m1.4", "m1.5")),
-        ("met1", "met2"): Cut("via", nm("via.1a"), nm("via.2"), (nm("via.4a"), nm("via1.5a")), (nm("m2.4"), nm("m2.5")),
+        ("li", "met1"): Cut("mcon", rule_nm("ct.1"), rule_nm("ct.2"), (0, 0), (rule_nm("m1.4"), rule_nm("m1.5")), ("ct.1", "ct.2", "m1.4", "m1.5")),
+        ("met1", "met2"): Cut("via", rule_nm("via.1a"), rule_nm("via.2"), (rule_nm("via.4a"), rule_nm("via1.5a")), (rule_nm("m2.4"), rule_nm("m2.5")),
                               ("via.1a", "via.2", "via.4a", "via1.5a", "m2.4", "m2.5")),
-        ("met2", "met3"): Cut("via2", nm("via2.1a"), nm("via2.2"), (nm("via2.4"), nm("via2.5")), (nm("m3.4"), nm("m3.4")),
+        ("met2", "met3"): Cut("via2", rule_nm("via2.1a"), rule_nm("via2.2"), (rule_nm("via2.4"), rule_nm("via2.5")), (rule_nm("m3.4"), rule_nm("m3.4")),
                               ("via2.1a", "via2.2", "via2.4", "via2.5", "m3.4")),
-        ("met3", "met4"): Cut("via3", nm("via3.1a"), nm("via3.2"), (nm("via3.4"), nm("via3.5")), (nm("m4.3"), nm("m4.3")),
+        ("met3", "met4"): Cut("via3", rule_nm("via3.1a"), rule_nm("via3.2"), (rule_nm("via3.4"), rule_nm("via3.5")), (rule_nm("m4.3"), rule_nm("m4.3")),
                               ("via3.1a", "via3.2", "via3.4", "via3.5", "m4.3")),
     }
 
@@ -92,7 +88,7 @@ def pads(lower, upper, vertical):
         across = max(half + sides, WIRES[metal].width // 2)
         along = half + ends
         if metal == "li":
-            along = max(along, -(-nm("li.6") * 1000 // WIRES["li"].width) // 2)
+            along = max(along, -(-round(rule("li.6") * 1e6) // (2 * WIRES["li"].width)))
         result[metal] = (across, along) if metal == vertical else (along, across)
     return result
 
@@ -102,7 +98,7 @@ def pads(lower, upper, vertical):
 def poly_pitch(length):
     """Source or drain column to the next, for a gate of length nm: a diffusion contact and its
     licon.11 spacing to the gate on both sides."""
-    return length + nm("licon.1") + 2 * nm("licon.11")
+    return length + rule_nm("licon.1") + 2 * rule_nm("licon.11")
 
 
 TRACK = WIRES["met2"].pitch     # horizontal met2 tracks of a MOS row

@@ -135,3 +135,8 @@ RULES = {name: Rule(name, value, source, meaning) for name, value, source, meani
 
 def rule(name):
     return RULES[name].value
+
+
+def rule_nm(name):
+    """A length rule in nm; every length in the table lies on the 5 nm grid."""
+    return int(round(RULES[name].value * 1000))
