@@ -138,10 +138,9 @@ def _tap(canvas, plan, left, right, contacts=True):
     canvas.rect("met1", left, -RAIL // 2, right, RAIL // 2)
 
 
-def _wells(canvas, plan, left, right, diff_left, diff_right):
+def _wells(canvas, plan, left, right):
     """Implant, threshold and well layers over the stretch left to right of a row."""
     spec = plan.spec
-    diff = kdb.Box(diff_left, plan.diff_bottom, diff_right, plan.diff_top)
     implant = rule_nm("n/psdm.5a")
     canvas.rect(spec.implant, left, plan.diff_bottom - implant, right, plan.diff_top + implant)
     threshold = rule_nm("lvtn.4b")
@@ -154,7 +153,6 @@ def _wells(canvas, plan, left, right, diff_left, diff_right):
         low = plan.diff_bottom - rule_nm("poly.8") - rule_nm("hvntm.3")
         canvas.rect("hvi", left, low, right, plan.marker_top)
         canvas.rect("hvntm", left, low, right, plan.marker_top)
-    return diff
 
 
 # UNITS
@@ -197,7 +195,7 @@ def unit(plan, dummy=False, layout=None, kit="sky130A"):
     drain = _column(canvas, plan, plan.column)
     gate = _gates(canvas, plan, dummy)
     _tap(canvas, plan, 0, width)
-    _wells(canvas, plan, 0, width, 0, width)
+    _wells(canvas, plan, 0, width)
     if plan.spec.thick:
         canvas.rect("areaid_lvnative", 0, plan.diff_bottom - 100, width, plan.diff_top + 100)
     pins = {"S0": sources[0], "S1": sources[1], "D": drain if not dummy else gate, "B": kdb.Box(0, -RAIL // 2, width, RAIL // 2)}
@@ -221,5 +219,5 @@ def end(plan, side, layout=None, kit="sky130A"):
         diff_left, diff_right, tap_left, tap_right = 0, reach, 0, reach
     canvas.rect("diff", diff_left, plan.diff_bottom, diff_right, plan.diff_top)
     _tap(canvas, plan, tap_left, tap_right, contacts=False)
-    _wells(canvas, plan, 0, column, diff_left, diff_right)
+    _wells(canvas, plan, 0, column)
     return canvas, {}

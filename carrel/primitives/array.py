@@ -174,12 +174,3 @@ def mos_array(name, flavour, finger, length, groups, pattern, body, ports=None, 
     canvas = library.export(design)
     return Primitive(name, canvas, "\n".join(lines), ports, devices, design, grids, plan, slots, buses)
 
-
-def gate_area(primitive):
-    """Drawn gate area of the devices that are not dummies, in um2."""
-    return sum(device.w * device.l for name, device, _ in primitive.devices if not name.startswith("dummy_"))
-
-
-def device_list(primitive):
-    return [(name, device.flavour, device.w, device.l, device.nf) for name, device, _ in primitive.devices]
-
