@@ -5,7 +5,7 @@ STAMP := $(VENV)/.installed
 BUILT := build/.built
 SOURCES := $(shell find carrel designs -name '*.py' -o -name '*.j2' -o -name '*.toml')
 
-.PHONY: all build test unit analysis proofs signoff clean
+.PHONY: all build test unit analysis proofs rules signoff clean
 
 all: build
 
@@ -32,13 +32,18 @@ analysis: $(STAMP)
 proofs: build
 	$(PY) -m designs.preamp.analysis.proofs
 
+# poly.9 and capm.10, which neither the kit's sky130A_mr.drc nor Magic checks.
+rules: build
+	$(PY) -m carrel.checks.deck signoff/rules/poly9_capm10.drc build/gds/*.gds
+
 unit: $(STAMP)
 	$(PY) -m pytest -q
 
 # Every step runs even when one fails, so a broken unit test still shows the sign-off verdicts.
 test: build
 	@status=0; \
-	for step in "$(PY) -m pytest -q" "signoff run signoff/primitives.toml" "signoff run signoff/preamp.toml" \
+	for step in "$(PY) -m pytest -q" "$(PY) -m carrel.checks.deck signoff/rules/poly9_capm10.drc build/gds/*.gds" \
+			"signoff run signoff/primitives.toml" "signoff run signoff/preamp.toml" \
 			"$(PY) -m designs.preamp.analysis.proofs"; do \
 		start=$$(date +%s); \
 		$$step || status=1; \

@@ -7,17 +7,20 @@ import pytest
 from carrel.analysis import corners, spice
 from carrel.devices.mos import DeviceError
 from carrel.primitives.array import PrimitiveError
-from carrel.primitives.decap import MAX_FINGER, MAX_LENGTH, TYPICAL_BOX, decap, decap_cells, smallest_box
+from carrel.primitives.decap import (MAX_FINGER, MAX_LENGTH, MIM_LENGTH, PLATE_GATE, PLATE_INSET, TYPICAL_BOX, decap,
+                                     decap_cells, smallest_box)
 from carrel.tech import LABEL_OF, KitError, rule_nm
 
 SMALLEST = (2840, 2115)         # one unit of L = 350 nm and a 555 nm finger, in nm
+SMALLEST_MIM = (9000, 2955)     # one unit of L = 1890 nm and a finger of 1560 nm or more, a plate over each gate
 
 
 @pytest.fixture(scope="module")
 def cells():
     return {"prim_decap": decap("prim_decap", *TYPICAL_BOX),
             "prim_decap_mim": decap("prim_decap_mim", *TYPICAL_BOX, mim=True),
-            "wide_mim": decap("wide_mim", 45000, 26000, mim=True)}
+            "wide_mim": decap("wide_mim", 45000, 26000, mim=True),
+            "least_mim": decap("least_mim", *SMALLEST_MIM, mim=True)}
 
 
 def _region(canvas, layer):
@@ -34,7 +37,7 @@ def _mos_line(netlist):
 
 # LAYOUT AGAINST NETLIST
 
-@pytest.mark.parametrize("name", ["prim_decap", "prim_decap_mim", "wide_mim"])
+@pytest.mark.parametrize("name", ["prim_decap", "prim_decap_mim", "wide_mim", "least_mim"])
 def test_layout_gates_equal_the_netlist(cells, name):
     primitive = cells[name]
     nets, w, l, nf = _mos_line(primitive.netlist)
@@ -48,7 +51,7 @@ def test_layout_gates_equal_the_netlist(cells, name):
     assert primitive.gate_area == pytest.approx(w * l)
 
 
-@pytest.mark.parametrize("name", ["prim_decap", "prim_decap_mim", "wide_mim"])
+@pytest.mark.parametrize("name", ["prim_decap", "prim_decap_mim", "wide_mim", "least_mim"])
 def test_the_netlist_names_every_plate_once(cells, name):
     primitive = cells[name]
     lines = primitive.netlist.splitlines()
@@ -73,7 +76,7 @@ def test_the_test_cells_are_the_typical_box():
 
 # PORTS
 
-@pytest.mark.parametrize("name", ["prim_decap", "prim_decap_mim", "wide_mim"])
+@pytest.mark.parametrize("name", ["prim_decap", "prim_decap_mim", "wide_mim", "least_mim"])
 def test_ports_are_labelled_on_metal(cells, name):
     canvas = cells[name].canvas
     assert sorted(canvas.pins) == ["vdd", "vss"]
@@ -91,7 +94,11 @@ def test_ports_are_labelled_on_metal(cells, name):
 
 # MIM
 
-@pytest.mark.parametrize("name", ["prim_decap_mim", "wide_mim"])
+MIM_CELLS = ["prim_decap_mim", "wide_mim", "least_mim"]
+DEVICE_LAYERS = ["nwell", "diff", "tap", "poly", "li", "met1"]
+
+
+@pytest.mark.parametrize("name", MIM_CELLS)
 def test_the_plates_lie_inside_the_box(cells, name):
     primitive = cells[name]
     box = kdb.Box(0, 0, *primitive.box)
@@ -103,12 +110,38 @@ def test_the_plates_lie_inside_the_box(cells, name):
         assert max(plate.bbox().width(), plate.bbox().height()) <= rule_nm("capm.6")
 
 
-def test_the_wide_box_splits_its_plate(cells):
-    assert len(cells["wide_mim"].plates) == 4
-    assert len(cells["prim_decap_mim"].plates) == 1
+@pytest.mark.parametrize("name", MIM_CELLS)
+def test_every_gate_holds_one_plate_inset_from_its_edges(cells, name):
+    primitive = cells[name]
+    canvas = primitive.canvas
+    gates = (_region(canvas, "poly") & _region(canvas, "diff")).merged()
+    plates = _region(canvas, "capm")
+    assert plates.count() == gates.count() == 2 * primitive.units
+    for gate in gates.each():
+        inside = plates & kdb.Region(gate.bbox().enlarged(-PLATE_INSET, -PLATE_INSET))
+        assert inside.count() == 1 and (inside ^ plates.interacting(kdb.Region(gate))).is_empty()
+    assert plates.space_check(rule_nm("capm.2a")).is_empty()
 
 
-@pytest.mark.parametrize("name", ["prim_decap_mim", "wide_mim"])
+@pytest.mark.parametrize("name", MIM_CELLS)
+@pytest.mark.parametrize("layer", DEVICE_LAYERS)
+def test_no_plate_straddles_a_device_layer(cells, name, layer):
+    # capm.10 as the kit's older deck codes it: no edge of the layer lies under a plate
+    canvas = cells[name].canvas
+    plates = _region(canvas, "capm")
+    straddled = (_region(canvas, layer) & plates).edges() - plates.edges()
+    assert straddled.is_empty(), f"{name}: {straddled.count()} {layer} edges under a plate"
+
+
+def test_the_inset_and_the_least_length_by_hand():
+    # plates over gates 280 nm apart (a licon and two licon.11) keep capm.2a = 840 nm at 280 nm inset;
+    # the last plate to the vdd line: L / 2 + 140 + 280 + 280 / 2 - 165 >= 1340 nm gives L >= 1890 nm
+    assert PLATE_INSET == 280
+    assert PLATE_GATE == 1000 + 2 * 280
+    assert MIM_LENGTH == 1890
+
+
+@pytest.mark.parametrize("name", MIM_CELLS)
 def test_no_vdd_met3_near_the_plates(cells, name):
     canvas = cells[name].canvas
     (_, line), = canvas.pins["vdd"]
@@ -117,13 +150,14 @@ def test_no_vdd_met3_near_the_plates(cells, name):
         assert gap >= rule_nm("capm.11")
 
 
-def test_the_mim_adds_to_the_same_mos(cells):
+def test_the_mim_cell_adds_its_plates_to_its_own_rows(cells):
     plain, mim = cells["prim_decap"], cells["prim_decap_mim"]
-    assert _mos_line(plain.netlist) == _mos_line(mim.netlist)
-    assert plain.mim_capacitance == 0
-    assert mim.capacitance == pytest.approx(plain.capacitance + mim.mim_capacitance)
+    assert plain.mim_capacitance == 0 and plain.plates == []
+    assert mim.plan.length >= MIM_LENGTH and mim.plan.finger >= PLATE_GATE
+    assert mim.capacitance == pytest.approx(mim.mos_capacitance + mim.mim_capacitance)
     expected = sum(2.0 * plate.w * plate.l + 0.19 * 2 * (plate.w + plate.l) for plate in mim.plates)
     assert mim.mim_capacitance == pytest.approx(expected)
+    assert mim.capacitance > plain.capacitance
 
 
 # LIMITS
@@ -141,9 +175,28 @@ def test_a_box_just_too_small_stops(width, height):
         decap("small", width, height)
 
 
-def test_a_box_with_no_room_for_a_plate_stops():
-    with pytest.raises(PrimitiveError, match="holds no MIM plate"):
-        decap("narrow", SMALLEST[0], 10000, mim=True)
+def test_the_smallest_mim_box_holds_one_unit_and_two_plates(cells):
+    assert smallest_box(mim=True) == SMALLEST_MIM
+    primitive = cells["least_mim"]
+    assert (primitive.units, len(primitive.plates)) == (1, 2)
+    assert primitive.plan.length == MIM_LENGTH and primitive.plan.finger >= PLATE_GATE
+
+
+@pytest.mark.parametrize("width, height", [(SMALLEST_MIM[0] - 5, SMALLEST_MIM[1]), (SMALLEST_MIM[0], SMALLEST_MIM[1] - 5),
+                                           (SMALLEST[0], 10000)])
+def test_a_box_with_no_room_for_a_plate_stops(width, height):
+    decap("rows_only", width, height)
+    with pytest.raises(PrimitiveError, match=f"{width} x {height} nm holds no MIM plate clear of the decap rows, "
+                                             f"which needs 9000 x 2955 nm.*capm.10"):
+        decap("narrow", width, height, mim=True)
+
+
+def test_a_given_unit_too_small_for_a_plate_stops():
+    assert decap("given", *TYPICAL_BOX, mim=True, length=MIM_LENGTH, finger=PLATE_GATE).plan.length == MIM_LENGTH
+    with pytest.raises(PrimitiveError, match=f"gate length of {MIM_LENGTH - 10} nm holds no MIM plate"):
+        decap("given", *TYPICAL_BOX, mim=True, length=MIM_LENGTH - 10)
+    with pytest.raises(PrimitiveError, match=f"finger of {PLATE_GATE - 5} nm holds no MIM plate"):
+        decap("given", *TYPICAL_BOX, mim=True, finger=PLATE_GATE - 5)
 
 
 def test_another_kit_stops():

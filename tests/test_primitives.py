@@ -5,6 +5,7 @@ from carrel.primitives.array import Group, PrimitiveError, mos_array
 from carrel.primitives.cells import primitives
 from carrel.primitives.diffpair import diffpair
 from carrel.primitives.mirror import mirror, palindrome
+from carrel.devices.mos import DeviceError
 from carrel.devices.row import RowPlan
 from carrel.devices.tap import WIDTH as TAP_WIDTH
 from carrel.tech import KitError, rule_nm
@@ -75,8 +76,13 @@ def test_a_pair_with_an_odd_unit_count_stops():
 def test_a_ratio_that_the_array_cannot_hold_stops():
     with pytest.raises(PrimitiveError, match="2.5 output units"):
         mirror("m", "nfet_01v8_lvt", 4000, 1000, ratio=2.5)
-    with pytest.raises(PrimitiveError, match="at most one odd count"):
+    with pytest.raises(PrimitiveError, match="m: 1 reference and 3 output units a row are two odd counts.*"
+                                             "2 reference units give 2 and 6"):
         mirror("m", "nfet_01v8_lvt", 4000, 1000, ratio=3)
+    with pytest.raises(PrimitiveError, match="one: 1 reference and 1 output units a row.*2 reference units give 2 and 2"):
+        mirror("one", "nfet_01v8_lvt", 4000, 1000, ratio=1)
+    with pytest.raises(PrimitiveError, match="at most one odd count"):
+        palindrome({"A": 1, "B": 3})
     with pytest.raises(PrimitiveError, match="do not split into 2 rows"):
         mirror("m", "nfet_01v8_lvt", 4000, 1000, ratio=4, reference_units=1, rows=2)
 
@@ -105,6 +111,20 @@ def test_an_array_refuses_rows_it_cannot_draw():
         mos_array("a", "nfet_01v8_lvt", 2000, 500, same, ["AB"], "vss", dummies=0)
     with pytest.raises(PrimitiveError, match="are not the nets"):
         mos_array("a", "nfet_01v8_lvt", 2000, 500, same, ["AB"], "vss", ports=["da", "db"])
+
+
+@pytest.mark.parametrize("length, refused", [(1000, False), (1005, True), (1010, False)])
+def test_a_gate_length_off_the_10_nm_step_stops(length, refused):
+    groups = {"A": Group("ma", "da", "ga", "vss")}
+    makers = [lambda: mos_array("a", "nfet_01v8_lvt", 2000, length, groups, ["AA"], "vss"),
+              lambda: mirror("m", "nfet_01v8_lvt", 2000, length, ratio=1, reference_units=2),
+              lambda: diffpair("pair", "nfet_01v8_lvt", 2000, length, units=2)]
+    for make in makers:
+        if refused:
+            with pytest.raises(DeviceError, match=f"not {length} nm, because the met3 lines stand half a poly pitch"):
+                make()
+        else:
+            assert make().plan.length == length
 
 
 def test_a_native_row_draws_the_thick_oxide_device():

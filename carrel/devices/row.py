@@ -27,7 +27,9 @@ class RowPlan:
 
     def __post_init__(self):
         if self.length % 10:
-            raise DeviceError(f"{self.flavour}: a row's gate length must be a multiple of 10 nm, not {self.length} nm")
+            raise DeviceError(f"{self.flavour}: a row's gate length must be a multiple of 10 nm, not {self.length} nm, "
+                              f"because the met3 lines stand half a poly pitch ({poly_pitch(self.length)} nm) "
+                              f"from the columns, which would fall off the 5 nm grid")
         if not isinstance(self.gate_tracks, int) or self.gate_tracks < 1:
             raise DeviceError(f"a row holds 1 or more gate tracks, not {self.gate_tracks!r}")
         check(self.flavour, self.finger / 1000, self.length / 1000, 1)

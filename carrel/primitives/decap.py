@@ -31,6 +31,12 @@ MIM_PERIMETER = 0.19            # fF/um, cpmimc
 
 VIA2_TO_PLATE = 140             # nm, capm.8 of the periphery rules; Magic asks for only 100
 
+# PLATES OVER THE GATES
+# capm.10 lets no nwell, diff, tap, poly, li1 or met1 edge lie under a plate, so every plate sits
+# inside one gate, inset far enough that plates over neighbouring gates keep capm.2a.
+PLATE_INSET = snap(max(0, -(-(rule_nm("capm.2a") - poly_pitch(0)) // 2)))
+PLATE_GATE = rule_nm("capm.1") + 2 * PLATE_INSET     # nm, least gate length and finger under a plate
+
 
 @dataclass
 class Decap(Primitive):
@@ -60,6 +66,20 @@ def _met2_reach():
 REACH = _met2_reach()
 
 
+def _least_mim_length():
+    """Least gate length, nm, whose plates hold capm.1 and whose last plate keeps capm.11 from the
+    vdd line over the right row end."""
+    gate_offset = rule_nm("licon.1") // 2 + rule_nm("licon.11")     # source column to its gate
+    clear = rule_nm("capm.11") + WIRES["met3"].width // 2 - gate_offset - PLATE_INSET
+    least = max(PLATE_GATE, 2 * clear - poly_pitch(0))
+    return -(-least // 10) * 10
+
+
+MIM_LENGTH = _least_mim_length()
+_PLATE_RULES = (f"a plate lies inside one gate, {PLATE_INSET} nm in from its edges, so that it straddles no device "
+                f"layer (capm.10) and keeps capm.2a to the next plate, capm.1 across and capm.11 from the vdd line")
+
+
 def _span(plan, rows):
     """Bottom and top of the drawn rows, nm, from the rail of the first row."""
     canvas, _ = unit(plan)
@@ -86,20 +106,28 @@ def _least_finger(length):
     return finger
 
 
-def _columns(width, length=None):
-    """(units a row, gate length) that put the most gate length across width."""
+def _columns(width, length=None, mim=False):
+    """(units a row, gate length) that give the most capacitance across width."""
+    least = MIM_LENGTH if mim else MIN_LENGTH
     if length is not None:
         units = (width - 2 * REACH) // (2 * poly_pitch(length)) - 1
-        return (units, length) if units >= 1 else None
+        return (units, length) if units >= 1 and length >= least else None
     best = None
     for units in range(1, width // (2 * poly_pitch(MIN_LENGTH)) + 1):
         pitch = (width - 2 * REACH) // (2 * units + 2)
         length = min(MAX_LENGTH, (pitch - poly_pitch(0)) // 10 * 10)
-        if length < MIN_LENGTH:
+        if length < least:
             break
-        if best is None or 2 * units * length >= 2 * best[0] * best[1]:
-            best = (units, length)
-    return best
+        score = 2 * units * _per_finger(length, mim)
+        if best is None or score >= best[0]:
+            best = (score, units, length)
+    return best and best[1:]
+
+
+def _per_finger(length, mim):
+    """Estimated capacitance of one gate and its plate, per nm of finger, tt."""
+    plate = MIM_AREA * (length - 2 * PLATE_INSET) if mim else 0
+    return GATE_CAP * length + plate
 
 
 def _fits(height, rows, finger, length):
@@ -110,10 +138,12 @@ def _fits(height, rows, finger, length):
     return top - bottom <= height
 
 
-def _stack(height, length, finger=None):
+def _stack(height, length, finger=None, mim=False):
     """(rows, finger) that put the most finger width up height."""
-    least = _least_finger(length)
+    least = max(_least_finger(length), PLATE_GATE) if mim else _least_finger(length)
     if finger is not None:
+        if finger < least:
+            return None
         rows = 0
         while _fits(height, rows + 1, finger, length):
             rows += 1
@@ -144,10 +174,12 @@ def _nm(value, what, name):
     return int(value)
 
 
-def smallest_box(length=None, finger=None):
-    """Width and height, nm, of the smallest box that holds one decap unit."""
-    length = MIN_LENGTH if length is None else length
-    finger = _least_finger(length) if finger is None else finger
+def smallest_box(length=None, finger=None, mim=False):
+    """Width and height, nm, of the smallest box that holds one decap unit, and with mim a plate
+    over each of its gates."""
+    least = MIM_LENGTH if mim else MIN_LENGTH
+    length = least if length is None else length
+    finger = max(_least_finger(length), PLATE_GATE if mim else 0) if finger is None else finger
     bottom, top = _span(RowPlan(FLAVOUR, finger, length), 1)
     return _width(1, length), top - bottom
 
@@ -156,7 +188,8 @@ def smallest_box(length=None, finger=None):
 
 def decap(name, width, height, mim=False, length=None, finger=None, kit="sky130A"):
     """Fill a box of width x height nm with decap units between vdd and vss, and with mim a
-    cap_mim_m3_1 plate over them. length and finger (nm) fix the unit, else both are fit to the box."""
+    cap_mim_m3_1 plate inside each of their gates. length and finger (nm) fix the unit, else both are fit
+    to the box."""
     require_kit(kit)
     if not isinstance(name, str) or not name:
         raise PrimitiveError(f"a decap needs a cell name, not {name!r}")
@@ -177,12 +210,27 @@ def decap(name, width, height, mim=False, length=None, finger=None, kit="sky130A
         if not given.sd_tracks:
             raise PrimitiveError(f"{name}: a {finger} nm finger holds no source track")
 
+    if mim:
+        for value, what in ((length, "gate length"), (finger, "finger")):
+            least = MIM_LENGTH if what == "gate length" else PLATE_GATE
+            if value is not None and value < least:
+                raise PrimitiveError(f"{name}: a {what} of {value} nm holds no MIM plate clear of the decap rows, "
+                                     f"which needs {least} nm ({_PLATE_RULES})")
+
     fit = _columns(width, length)
     stack = fit and _stack(height, fit[1], finger)
     if not fit or not stack:
         least = smallest_box(length, finger)
         raise PrimitiveError(f"{name}: a box of {width} x {height} nm is too small for one decap unit, "
                              f"which needs {least[0]} x {least[1]} nm")
+    if mim:
+        fit = _columns(width, length, mim=True)
+        stack = fit and _stack(height, fit[1], finger, mim=True)
+        if not fit or not stack:
+            least = smallest_box(length, finger, mim=True)
+            raise PrimitiveError(f"{name}: a box of {width} x {height} nm holds no MIM plate clear of the decap rows, "
+                                 f"which needs {least[0]} x {least[1]} nm for one unit with a plate over each gate "
+                                 f"({_PLATE_RULES})")
     per_row, length = fit
     rows, finger = stack
 
@@ -264,46 +312,35 @@ def decap(name, width, height, mim=False, length=None, finger=None, kit="sky130A
                  mim_capacitance=mim_capacitance)
 
 
-# MIM OVER THE ROWS
+# MIM OVER THE GATES
 
 def _plates(name, canvas, grids, buses, drawn):
-    """capm plates between the vss and vdd lines: the bottom plate is one met3 sheet joined to the
-    vss line, the top plates one met4 sheet brought down to the vdd line by via3."""
+    """A capm plate inside every gate: the bottom plate is one met3 sheet joined to the vss line,
+    the top plates one met4 sheet brought down to the vdd line by via3."""
     column = grids.column
     half_line = WIRES["met3"].width // 2
     vss_x = buses["vss"] * column + column // 2
     vdd_x = buses["vdd"] * column + column // 2
     enclosure = rule_nm("capm.3")
-    via2 = rule_nm("via2.1a")
-    left = snap(vss_x + via2 // 2 + VIA2_TO_PLATE)
-    right = snap(vdd_x - half_line - rule_nm("capm.11"), up=False)
-    bottom, top = drawn.bottom + enclosure, drawn.top - enclosure
-
-    side, gap = rule_nm("capm.6"), rule_nm("capm.2a")
-    across, up = right - left, top - bottom
-    columns = -(-(across + gap) // (side + gap))
-    rows = -(-(up + gap) // (side + gap))
-    plate_width = snap((across - (columns - 1) * gap) // columns, up=False)
-    plate_length = snap((up - (rows - 1) * gap) // rows, up=False)
-    if min(plate_width, plate_length) < rule_nm("capm.1"):
-        raise PrimitiveError(f"{name}: {across} x {up} nm between the supply lines holds no MIM plate "
-                             f"of {rule_nm('capm.1')} nm (capm.1)")
-    device = capacitor.check(plate_width / 1000, plate_length / 1000)
+    left = vss_x + rule_nm("via2.1a") // 2 + VIA2_TO_PLATE
+    right = vdd_x - half_line - rule_nm("capm.11")
 
     # PLATES
+    gates = (kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer("poly")))
+             & kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer("diff"))))
     via3, via3_space = rule_nm("via3.1a"), rule_nm("via3.2")
     boxes = []
-    for row in range(rows):
-        for index in range(columns):
-            x = left + index * (plate_width + gap)
-            y = bottom + row * (plate_length + gap)
-            plate = canvas.rect("capm", x, y, x + plate_width, y + plate_length)
-            cut_array(canvas, "via3", via3, via3_space, plate, rule_nm("capm.4"), rule_nm("capm.4"))
-            boxes.append(plate)
-    plates = kdb.Region()
-    for plate in boxes:
-        plates.insert(plate)
-    extent = plates.bbox()
+    for gate in sorted((polygon.bbox() for polygon in gates.merged().each()), key=lambda box: (box.bottom, box.left)):
+        plate = gate.enlarged(-PLATE_INSET, -PLATE_INSET)
+        if min(plate.width(), plate.height()) < rule_nm("capm.1") or plate.left < left or plate.right > right:
+            raise PrimitiveError(f"{name}: the gate {gate} holds no MIM plate clear of the decap rows ({_PLATE_RULES})")
+        canvas.box("capm", plate)
+        cut_array(canvas, "via3", via3, via3_space, plate, rule_nm("capm.4"), rule_nm("capm.4"))
+        boxes.append(plate)
+    if not boxes:
+        raise PrimitiveError(f"{name}: the decap rows hold no gate for a MIM plate")
+    device = capacitor.check(boxes[0].width() / 1000, boxes[0].height() / 1000)
+    extent = kdb.Region(boxes).bbox()
 
     # BOTTOM PLATE ON THE VSS LINE
     canvas.rect("met3", vss_x - half_line, extent.bottom - enclosure, extent.right + enclosure, extent.top + enclosure)

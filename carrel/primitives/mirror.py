@@ -41,6 +41,11 @@ def mirror(name, flavour, finger, length, ratio, reference_units=1, rows=1, dumm
         raise PrimitiveError(f"{name}: {reference_units} reference and {output} output units do not split into {rows} rows")
     rail = "vdd" if FLAVOURS[flavour].well else "vss"
     groups = {"A": Group("reference", "in", "in", rail), "B": Group("output", "out", "in", rail)}
-    row = palindrome({"A": reference_units // rows, "B": output // rows})
+    reference, copies = reference_units // rows, output // rows
+    if reference % 2 and copies % 2:
+        raise PrimitiveError(f"{name}: {reference} reference and {copies} output units a row are two odd counts, which "
+                             f"no symmetric row holds; {2 * reference_units} reference units give "
+                             f"{2 * reference} and {2 * copies}")
+    row = palindrome({"A": reference, "B": copies})
     return mos_array(name, flavour, finger, length, groups, [row] * rows, rail, ports=["in", "out", rail],
                      dummies=dummies, kit=kit)

@@ -9,7 +9,9 @@ Every layout and netlist is generated from Python. Nothing drawn by hand is comm
 ```
 make          # creates .venv from pyproject.toml when it is missing, then builds every netlist and layout into build/,
               # the three stage forms of the gain cell, the bias cell and the channel included
-make test     # unit tests, signoff run on signoff/primitives.toml and signoff/preamp.toml, then the proofs
+make test     # unit tests, the own rule deck on every GDS, signoff run on signoff/primitives.toml and
+              # signoff/preamp.toml, then the proofs
+make rules    # the own rule deck (poly.9 and capm.10, which signoff's decks leave out) on every GDS in build/gds
 make proofs   # the impulse and noise benches at tt_27 against the lcapy gain and the hand noise formula
 make analysis # rewrites designs/preamp/sizing.toml from designs/preamp/sizing.py, then regenerates the gm/ID tables,
               # the benches' nodeset, the stage-1 analysis, the channel's DC table and figures, and doc/analysis.md
@@ -31,6 +33,8 @@ These come with the machine and are not installed by the project:
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, which CI prints. Every row on that list is work not done yet or a figure not met yet.
 
+signoff's decks leave out two rules of the kit's periphery rules, poly.9 and capm.10. Its `[decks] own` key serves only block configurations, so `make test` runs our own deck on every GDS and fails on any marker, and the pending row `drc:own/poly9_capm10` says so (`doc/primitives.md`, Rule decks).
+
 The Python packages are pinned in `pyproject.toml` and all come from PyPI: laygo2, lcapy, sympy, jinja2, klayout, numpy, matplotlib, pyyaml and pytest.
 
 The primitives are placed and routed with laygo2 (its grids, templates, `place`, `route`, `via` and `pin`), but exported to GDS with klayout.db. laygo2's own GDS export needs gdspy and writes each instance at its position without its transform, so a mirrored unit would come out unmirrored (`tests/test_templates.py` shows it). `carrel.templates.Library.export` draws the same laygo2 design through klayout.db with the project's layer map.
@@ -44,12 +48,13 @@ The primitives are placed and routed with laygo2 (its grids, templates, `place`,
 | `carrel/templates.py` | laygo2 templates over the base cells and vias, and the export of a laygo2 design to klayout.db |
 | `carrel/netlist` | the Jinja2 rendering, the device macros that every design's templates share, and the checks of a sizing file against a design's list of devices |
 | `carrel/analysis` | what any block's study uses: corner headers, the ngspice runner, the operating-point reader, gm/ID tables from ngspice sweeps, small-signal networks in sympy and lcapy, the terms of the hand noise formula with the xhigh_po body stand-ins, rational fits of AC runs, the xhigh_po resistors at their silicon values, and the drawn area of a device |
+| `carrel/checks` | the runner of the project's own KLayout rule deck (`deck.py`), which fails on any marker and on a run it cannot read |
 | `carrel/benches` | the noise bench in signoff's command form, which puts the xhigh_po stand-ins into a design's deck (`--deck`, `--cell`) |
 | `carrel/primitives` | the MOS array with dummies, the current mirror, the common-centroid differential pair, the segmented resistor array, the tap guard ring and the decap filler on the laygo2 grids, their test cells (`cells.py`) and their density report; the placement blocks of the first gain cell (device rows, tap rings, met4 spines) and the met3 routing channel between them |
 | `designs/preamp` | the channel: its sizing script and sizing file, netlist templates (`templates`), layout of the stage-1 cell, build, and the nodeset generator of `benches/channel_nodeset.spice` |
 | `designs/preamp/analysis` | the channel's study: the gain-cell model and its checks, the lcapy chain, the stage-1 noise terms, the DC table, pulses, silicon supply current, area estimate, `doc/analysis.md` with its template, and the proofs of the benches' gain and ENC |
 | `benches` | ngspice decks that `signoff` runs on the extracted netlists, or on the schematic where there is no layout yet, the nodeset they share, and the two benches in signoff's command form (`silicon.py`, and the noise bench through `carrel.benches.noise`) |
-| `signoff` | sign-off configurations, the locked limits and the pending list |
+| `signoff` | sign-off configurations, the locked limits, the pending list, and the own rule deck `rules/poly9_capm10.drc` |
 | `tests` | unit tests; `tests/cases` holds inputs the project writes, `tests/fixtures` files taken from elsewhere, `tests/faults` the planted faults that signoff's faults check applies |
 | `doc` | the primitives' note with their density table (`primitives.md`), the gain cell's design note (`fbcell.md`), the channel netlist's note (`channel.md`), the channel analysis (`analysis.md`, generated by `make analysis`), the channel's results on the schematic (`schematic_results.md`), the design review table (`design_review.rst`) and the flow with its sign-off time (`flow.md`) |
 
