@@ -382,3 +382,28 @@ The cases that did not fail are listed below with their figures.
 - **Noise.** The filters lower ENC at every corner, by 37 to 93 e-. ss_hh_85 goes from 3000.4 to 2919.4 e- and ff_hh_85_1v14 from 2966.3 to 2873.6 e-. The bias cell's share falls from 434 to 767 e- to 51 to 107 e-, and the two new filters add 84 to 164 e- of their own (vbo the larger). A 10 by 10 um nfet gate on each line, as on vbs and vbc, cuts the filters' own share at ss_hh_85 from 144 to 68 e- but leaves ENC at 2919.8 e-, so it brings no gain.
 - **Linearity.** The deviation goes from 6.47 to 6.39% at fs_m40, 3.97 to 3.86% at tt_m40, 0.72 to 0.70% at ss_hh_85 and 2.47 to 2.58% at ff_hh_85_1v14, against the 3% limit.
 - **Mismatch.** The operating point of both forms agrees to within 1 nV at all 15 corners, because no DC current flows in the filters. Over 20 mismatch seeds at tt_27, with the filter resistors kept in the unfiltered copy so that both draw the same samples, the output of every seed is the same in both forms and its standard deviation is 4.39 mV.
+
+Rules that the sign-off deck leaves out
+---------------------------------------
+
+After the primitives landed, the kit's older KLayout deck (sky130A.lydrc, FEOL on) was run beside signoff's drc on every built cell and on 24 primitive variants drawn with parameters that the test cells do not use. All of them passed signoff's drc, lvs and pex.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - K1
+     - The MIM decap test cell put its plate over the decap's MOS rows: 158 capm.10 markers ("capm must not straddle nwell, diff, tap, poly, li1 and met1"), and 253 and 224 on two decap variants. sky130A_mr.drc and Magic's rules have no capm.10, so the cell signed off.
+     - every cell with a MIM plate
+     - An own KLayout deck with capm.10 and poly.9 runs on every built GDS in ``make test``, under the pending row ``drc:own/poly9_capm10``, because signoff takes ``[decks] own`` in block configurations only. The decap now draws a plate inside every gate, 280 nm in from its edges, and refuses a box or a unit that cannot hold one.
+     - tests/test_own_deck.py (a plate just straddling each layer fails, a plate over field passes, every built cell is clean); tests/test_decap.py (no device edge under a plate, the refusals); prim_decap_mim in ``signoff run signoff/primitives.toml``
+   * - K2
+     - A resistor array with 280 nm between bodies passes signoff's drc, which keeps the 210 nm of poly.2, while poly.9 asks 480 nm from a poly resistor to other poly. The arrays are drawn at 480 nm, but nothing would catch a generator change. The older deck's own poly.9 does not catch it either, because KLayout's default shielding lets the resistor's own edges hide its neighbour.
+     - resistor arrays
+     - poly.9 in the same own deck, measured with ``transparent``. The planted fault res_array_spacing keeps its 180 nm cut for signoff's drc.
+     - tests/test_own_deck.py (475 nm from poly, diff, tap or another body fails and 480 nm passes; the 280 nm cut of tests/faults/res_array_spacing_280.patch on a copy fails); the res_array_spacing fault of signoff/primitives.toml

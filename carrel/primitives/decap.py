@@ -287,7 +287,7 @@ def decap(name, width, height, mim=False, length=None, finger=None, kit="sky130A
 
     plates, plate_boxes = [], []
     if mim:
-        plates, plate_boxes = _plates(name, canvas, grids, buses, drawn)
+        plates, plate_boxes = _plates(name, canvas, grids, buses)
 
     # INTO THE BOX
     dx = snap((width - drawn.width()) // 2, up=False) - drawn.left
@@ -314,7 +314,7 @@ def decap(name, width, height, mim=False, length=None, finger=None, kit="sky130A
 
 # MIM OVER THE GATES
 
-def _plates(name, canvas, grids, buses, drawn):
+def _plates(name, canvas, grids, buses):
     """A capm plate inside every gate: the bottom plate is one met3 sheet joined to the vss line,
     the top plates one met4 sheet brought down to the vdd line by via3."""
     column = grids.column

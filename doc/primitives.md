@@ -40,14 +40,14 @@ The rows are placed with laygo2's `place` on the placement grid, and the straps,
 
 | primitive | pattern | nets | stops on |
 |---|---|---|---|
-| MOS array | rows of letters, one a unit, with dummy units at both ends of every row | one Group a letter: drain, gate and source | rows of unequal length, two sources in one row, a finger too narrow for its tracks, a net count over the met3 lines that fit |
-| current mirror | a symmetric row of reference and output units, spread evenly | in (reference drain and every gate), out, and vss or vdd | an output unit count that is not whole, or two odd counts, which no symmetric row holds |
-| differential pair | two rows, the second the first with the sides swapped, one shared source | d1, d2, g1, g2, tail, and the body | an odd unit count per side |
+| MOS array | rows of letters, one a unit, with dummy units at both ends of every row | one Group a letter: drain, gate and source | rows of unequal length, two sources in one row, a finger too narrow for its tracks, a net count over the met3 lines that fit, a gate length off the 10 nm step |
+| current mirror | a symmetric row of reference and output units, spread evenly | in (reference drain and every gate), out, and vss or vdd | an output unit count that is not whole, two odd counts a row, which no symmetric row holds (the message gives the doubled reference count that makes both even), a gate length off the 10 nm step |
+| differential pair | two rows, the second the first with the sides swapped, one shared source | d1, d2, g1, g2, tail, and the body | an odd unit count per side, a gate length off the 10 nm step |
 | resistor array | res_xhigh_po segments of one body width in a row, a dummy segment at each end | r0, r1, sub | a body width the kit does not model, segments under 0.5 um, a connection other than series or parallel |
 | guard ring | a closed p-tap ring on vss or n-tap ring on vdd round a box, with a label inside | vss or vdd | a box under 630 nm (p) or 1820 nm (n) across, or off the 5 nm grid, an empty label |
-| decap filler | rows of nfet_01v8_lvt units that fill a box, gate on vdd, and with `mim` MIM plates over them | vdd, vss | a box under 2840 x 2115 nm |
+| decap filler | rows of nfet_01v8_lvt units that fill a box, gate on vdd, and with `mim` a MIM plate inside every gate | vdd, vss | a box under 2840 x 2115 nm, and with `mim` under 9000 x 2955 nm or a given gate length under 1890 nm or finger under 1560 nm |
 
-In the MOS primitives every net gets one met3 line over the whole array, and its port is labelled on that line in the top cell. Each source, drain and gate reaches its line by a met2 track and a via2. Every primitive stops on the kit name nokit, since its rules and grids are those of sky130A.
+In the MOS primitives every net gets one met3 line over the whole array, and its port is labelled on that line in the top cell. Each source, drain and gate reaches its line by a met2 track and a via2. Every primitive stops on the kit name nokit, since its rules and grids are those of sky130A. The kit and the base devices take gate lengths in 5 nm steps, but a row takes them in 10 nm steps only, because its met3 lines stand half a poly pitch from the columns and an odd multiple of 5 nm would put them off the 5 nm grid.
 
 ## Test cells
 
@@ -65,9 +65,32 @@ In the MOS primitives every net gets one met3 line over the whole array, and its
 | prim_res_parallel | 1 kohm in 4 segments of 0.69 x 1.27 um in parallel | r0 r1 sub |
 | prim_guard_ring | an nfet_01v8_lvt (W = 1 um, L = 0.35 um, nf = 2) in a p ring, in an n ring, both labelled input | d g s vss vdd |
 | prim_decap | a 20 x 10 um box, 5 units of 8.365 x 1.36 um | vdd vss |
-| prim_decap_mim | the same, with one 16.295 x 9.395 um MIM plate over it | vdd vss |
+| prim_decap_mim | a 20 x 10 um box, 3 units of 8.365 x 2 um, a 1.44 x 7.805 um MIM plate inside each of the 6 gates | vdd vss |
 
 `signoff run signoff/primitives.toml` on commit 4a7df02 ended in SIGNOFF PASS: drc (KLayout and Magic), lvs and pex with RC extraction for all ten primitive cells and the seven base cells, the `mirror_ratio` row, and the faults check, in which drc failed on prim_res_array with `res_array_spacing` planted. Magic's resistance extraction ran on the two resistor arrays as well, although they hold no MOS, so every cell keeps RC parasitics.
+
+## Rule decks
+
+Three decks judge every cell. signoff's drc runs the first two, and `make test` runs the third.
+
+| deck | run by | holds |
+|---|---|---|
+| the kit's sky130A_mr.drc | signoff's drc (KLayout) | the front-end, back-end and grid rules it codes, with 210 nm between precision resistors (poly.2) |
+| Magic's sky130A rules | signoff's drc (Magic) | Magic's full rules, licon.9 + psdm.5a and capm.11 among them |
+| `signoff/rules/poly9_capm10.drc`, our own | `make rules` and a step of `make test`, through `carrel.checks.deck`, on every GDS in build/gds | poly.9 (480 nm from a poly resistor to poly, diff or tap) and capm.10 (no nwell, diff, tap, poly, li1 or met1 edge under a capm plate) |
+
+Neither of signoff's decks has poly.9 or capm.10. signoff takes own decks through `[decks] own`, but only in its block kind, and `signoff validate` refuses `[decks]` in our analog configurations (unknown setting decks). So `carrel.checks.deck` runs our deck with `klayout -b` on each GDS, prints every marker as `own/poly9_capm10/RULE CELL`, and fails on any marker, and on a missing or garbled GDS, a KLayout error or a report without both categories. The pending row `drc:own/poly9_capm10` says so. `tests/test_own_deck.py` holds the deck to small generated cells: a resistor body 475 nm from poly, diff, tap or another body fails and 480 nm passes, a plate straddling an edge of each of the six layers (a met1 pin too) fails, and a plate over field or wholly inside a diffusion passes.
+
+The two rules are written as the kit's older KLayout deck (sky130A.lydrc) writes them, with one change. Its poly.9 measures the resistor against poly, of which the resistor is itself a part, and KLayout's default shielding then lets the resistor's own edges hide its neighbour. That deck, with FEOL on, gave no marker on prim_res_array with the 280 nm cut, so our deck measures with `transparent`.
+
+On commit 62e6f5f the older deck, with FEOL on, gave no poly.9 or capm.10 marker on any of the 18 built cells. At ba0675b it gave prim_decap_mim 158 capm.10 markers, from the plate that lay over the decap's rows, and our deck finds the same 158 on that build. Its other markers fall in four kinds. We read the markers of each kind on one cell, and they come from the older deck's own codings, which sky130A_mr.drc does not share:
+
+| rule | cells | what the older deck does |
+|---|---|---|
+| licon.1, licon.7 | every cell with a resistor | holds the 2 um licon bars of the resistor heads to the 170 nm square contact, because it spares only bars in rpm and res_xhigh_po is drawn in urpm |
+| licon.12 | fbcell, prim_decap, prim_decap_mim | flags every gate diffusion over 5.7 um in both directions, although every source and drain column is contacted along its whole length |
+| capm.3 | prim_decap_mim | reads the bottom plate on met2 instead of met3 |
+| m3.3ab, m4.5ab | prim_decap_mim, fbcell | reports zero-length edge pairs where a narrow line joins a sheet over 3 um wide |
 
 ## Mirror ratio
 
@@ -104,7 +127,7 @@ The netlist has one instance for each segment, each with its own two heads as dr
 
 `tests/test_res_array.py` holds the drawn value, read from the bodies in the layout through the head model, against an ngspice operating point of the netlist at 10 mV and 25 C, the heads' tnom. The extracted column is the same deck on the netlist that pex wrote in the run named under Test cells. The wiring adds 65 ohm (0.73%) to prim_res_array, of which Magic puts 15 ohm between each port label and its end segment's terminal, and 15 ohm (1.53%) to prim_res_parallel.
 
-The planted fault `res_array_spacing` (`tests/faults/res_array_spacing.patch`) draws the last segment 300 nm nearer its neighbour, 180 nm apart, and signoff's faults check rebuilds prim_res_array with it and sees drc fail. A cut to 280 nm is not caught. signoff's KLayout deck and Magic's rules keep 210 nm between precision resistors (poly.2), not the 480 nm of poly.9, so that cut stays on the pending list (`miss:res_array_spacing_poly9`).
+The planted fault `res_array_spacing` (`tests/faults/res_array_spacing.patch`) draws the last segment 300 nm nearer its neighbour, 180 nm apart, and signoff's faults check rebuilds prim_res_array with it and sees drc fail. A cut to 280 nm passes signoff's drc, whose KLayout deck and Magic's rules keep 210 nm between precision resistors (poly.2), not the 480 nm of poly.9. Our own deck catches it (section Rule decks): `tests/test_own_deck.py` applies `tests/faults/res_array_spacing_280.patch` to a copy, rebuilds prim_res_array there and sees poly.9 markers, while the clean cell passes.
 
 ## Guard ring
 
@@ -118,14 +141,24 @@ An n ring's well covers its own taps and not the inside. The ring can then stand
 
 The decap filler (`carrel.primitives.decap.decap`) fills a box with rows of nfet_01v8_lvt units, gate on vdd and sources, drains and body on vss, on the row grids of the MOS primitives. It has no dummies, since a dummy would only be a shorted device. The gate length and finger are fitted to the box for the most gate area, up to L = 2 um and a 10 um finger, where the channel RC stays near 0.2 ns. The vss met3 line stands over the left row end and the vdd line over the right, and both ports are labelled on them. The smallest box that holds one unit is 2840 x 2115 nm.
 
-With `mim=True`, cap_mim_m3_1 plates fill the space between the two lines. The bottom plate is one met3 sheet joined to the vss line, and the top plates are one met4 sheet brought down to the vdd line by via3. The vdd line keeps 1.34 um from every plate (capm.11), the via2 of the vss line 140 nm (capm.8), and the plates are split at 20 um a side (capm.6) with 840 nm between them (capm.2a). The MOS nets use no met3 under the plates. Because the filler then takes met3 and met4 over nearly the whole box, the channel's met4 routing cannot cross it.
+With `mim=True`, a cap_mim_m3_1 plate lies inside every gate. The kit's periphery rules let no nwell, diff, tap, poly, li1 or met1 edge lie under a plate (capm.10), so a plate can sit over a MOS capacitor only where the diffusion and the gate poly both cover it whole and every contact lies outside it, which inside one gate they do. The plates stand 280 nm in from the gate edges, so that plates over neighbouring gates, whose channels are 280 nm apart, keep 840 nm (capm.2a). A plate of 1 um (capm.1) then needs a gate of 1560 nm a side, and the plate over the last gate keeps 1.34 um from the vdd line (capm.11) only from L = 1890 nm, so with `mim` the gate length is fitted between 1890 and 2000 nm. The bottom plate is one met3 sheet joined to the vss line, and the top plates are one met4 sheet brought down to the vdd line by via3. The via2 of the vss line keeps 140 nm from every plate (capm.8), and the MOS nets use no met3 under the plates. Because the filler then takes met3 and met4 over nearly the whole box, the channel's met4 routing cannot cross it.
 
-The filler estimates its capacitance at 7.8 fF/um2 of gate, the tt model's gate capacitance at 1.2 V for L of 1 to 2 um, and 2.00 fF/um2 and 0.19 fF/um of plate area and perimeter. `tests/test_decap.py` compares the estimate with an AC run of the netlist at 10 MHz and tt_27. Its deck gave these figures on commit 4a7df02:
+We compared two ways of adding MIM to the decap in the 20 x 10 um box of the test cells, beside the MOS rows alone:
+
+| form | content | capacitance fF | box um2 | fF/um2 |
+|---|---|---:|---:|---:|
+| MOS rows only (prim_decap) | 5 units, L = 1.36 um | 890.3 | 193.5 | 4.60 |
+| a plate inside every gate (prim_decap_mim) | 3 units, L = 2 um, 6 plates of 1.44 x 7.805 um | 930.0 | 179.6 | 5.18 |
+| plates over field only | one 16.295 x 9.395 um plate, no rows | 315.9 | 193.5 | 1.63 |
+
+A plate over field gives 2 fF/um2 at most against the rows' 4.6, so a box split between rows and a plate over field holds less than the rows alone. The plates inside the gates add 156 fF over rows of longer gates and give 13% more per um2 of box than the rows alone, so that form is drawn. The first two capacitances are the AC runs below. The third is the estimate, from the kit's area and perimeter figures, of the plate that the filler drew over its rows at ba0675b between the same two supply lines. The price of the longer gates is their channel RC, about twice that of the 1.36 um gates of prim_decap.
+
+The filler estimates its capacitance at 7.8 fF/um2 of gate, the tt model's gate capacitance at 1.2 V for L of 1 to 2 um, and 2.00 fF/um2 and 0.19 fF/um of plate area and perimeter. `tests/test_decap.py` compares the estimate with an AC run of the netlist at 10 MHz and tt_27. Its deck gave these figures on commit 62e6f5f:
 
 | cell | estimate fF | ngspice fF |
 |---|---:|---:|
 | prim_decap | 887.4 | 890.3 |
-| prim_decap_mim | 1203.3 | 1204.3 |
+| prim_decap_mim | 938.9 | 930.0 |
 
 ## Density
 
@@ -149,6 +182,6 @@ The cells that are not MOS arrays are measured by device kind (`measure_kinds`).
 | prim_res_parallel | 6.94 x 6.945 | 48.2 | 0.00 | 5.26 | 0.00 | 1.90 | 46.6 % |
 | prim_guard_ring | 7.24 x 6.72 | 48.7 | 0.35 | 0.00 | 0.00 | 11.39 | 3.6 % |
 | prim_decap | 20 x 9.675 | 193.5 | 113.76 | 0.00 | 0.00 | 4.84 | 78.0 % |
-| prim_decap_mim | 20 x 9.675 | 193.5 | 113.76 | 0.00 | 153.09 | 4.84 | 83.8 % |
+| prim_decap_mim | 18.56 x 9.675 | 179.6 | 100.38 | 0.00 | 67.44 | 4.05 | 70.4 % |
 
-`python -m carrel.primitives.density` made both tables again on commit 4a7df02 after `make`, and the MOS table did not change. A resistor array's box also holds the tap strip under it and the implant margins, and each segment's two heads add 4.16 um of poly to its body, so short segments fill less of the box: 59.2% for the 1.41 x 1.49 um segments of prim_res_array, 46.6% for the 0.69 x 1.27 um segments of prim_res_parallel. The guard ring's share is its one small transistor, and its taps cover 11.39 um2, 23% of the box. The decap's gate fills 57% of its 20 x 10 um box, and its plate 77%.
+`python -m carrel.primitives.density` made both tables again on commit 4a7df02 after `make`, and the MOS table did not change. It made them once more on commit 62e6f5f, where only the prim_decap_mim row changed. A resistor array's box also holds the tap strip under it and the implant margins, and each segment's two heads add 4.16 um of poly to its body, so short segments fill less of the box: 59.2% for the 1.41 x 1.49 um segments of prim_res_array, 46.6% for the 0.69 x 1.27 um segments of prim_res_parallel. The guard ring's share is its one small transistor, and its taps cover 11.39 um2, 23% of the box. The decap's gate fills 57% of its 20 x 10 um box. The MIM decap's gate fills 50% of that box and its plates 34%, all of them over its gates.
