@@ -133,7 +133,7 @@ def test_no_plate_straddles_a_device_layer(cells, name, layer):
     assert straddled.is_empty(), f"{name}: {straddled.count()} {layer} edges under a plate"
 
 
-def test_the_inset_and_the_least_length_by_hand():
+def test_the_inset_and_the_least_length_from_the_rules():
     # plates over gates 280 nm apart (a licon and two licon.11) keep capm.2a = 840 nm at 280 nm inset;
     # the last plate to the vdd line: L / 2 + 140 + 280 + 280 / 2 - 165 >= 1340 nm gives L >= 1890 nm
     assert PLATE_INSET == 280

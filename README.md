@@ -18,7 +18,7 @@ make analysis # rewrites designs/preamp/sizing.toml from designs/preamp/sizing.p
               # (about 7 min on 8 cores)
 ```
 
-`make test` runs every step even when one fails, and fails when any of them does. CI runs `.ci/run`, which checks the tools, runs `make` and `make test`, prints `signoff/pending` and prints the minutes each phase took. It took 12.9 minutes on 8 cores on a clean clone of commit 928b121, most of it the channel's benches (`doc/flow.md`).
+`make test` runs every step even when one fails, and fails when any of them does. CI runs `.ci/run`, which checks the tools, runs `make` and `make test`, prints `signoff/pending` and prints the minutes each phase took. It took 16.0 minutes on 8 cores on a clean clone of commit 62e6f5f with an empty HOME, most of it the channel's benches (9.2 min) and the unit tests (4.3 min), and the own rule deck 26 s (`doc/flow.md` has the phases of earlier runs).
 
 ## Tools the project needs
 

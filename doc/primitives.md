@@ -67,7 +67,7 @@ In the MOS primitives every net gets one met3 line over the whole array, and its
 | prim_decap | a 20 x 10 um box, 5 units of 8.365 x 1.36 um | vdd vss |
 | prim_decap_mim | a 20 x 10 um box, 3 units of 8.365 x 2 um, a 1.44 x 7.805 um MIM plate inside each of the 6 gates | vdd vss |
 
-`signoff run signoff/primitives.toml` on commit 4a7df02 ended in SIGNOFF PASS: drc (KLayout and Magic), lvs and pex with RC extraction for all ten primitive cells and the seven base cells, the `mirror_ratio` row, and the faults check, in which drc failed on prim_res_array with `res_array_spacing` planted. Magic's resistance extraction ran on the two resistor arrays as well, although they hold no MOS, so every cell keeps RC parasitics.
+`signoff run signoff/primitives.toml` on commit 4a7df02 ended in SIGNOFF PASS: drc (KLayout and Magic), lvs and pex with RC extraction for all ten primitive cells and the seven base cells, the `mirror_ratio` row, and the faults check, in which drc failed on prim_res_array with `res_array_spacing` planted. Magic's resistance extraction ran on the two resistor arrays as well, although they hold no MOS, so every cell keeps RC parasitics. In `.ci/run` on a clean clone of commit 62e6f5f it ended in SIGNOFF PASS again, with prim_decap_mim drawn with its plates inside the gates.
 
 ## Rule decks
 
