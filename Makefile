@@ -3,6 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 BUILT := build/.built
+RULES := $(PY) -m carrel.checks.deck signoff/rules/poly9_capm10.drc build/gds/*.gds
 SOURCES := $(shell find carrel designs -name '*.py' -o -name '*.j2' -o -name '*.toml')
 
 .PHONY: all build test unit analysis proofs rules signoff clean
@@ -34,7 +35,7 @@ proofs: build
 
 # poly.9 and capm.10, which neither the kit's sky130A_mr.drc nor Magic checks.
 rules: build
-	$(PY) -m carrel.checks.deck signoff/rules/poly9_capm10.drc build/gds/*.gds
+	$(RULES)
 
 unit: $(STAMP)
 	$(PY) -m pytest -q
@@ -42,7 +43,7 @@ unit: $(STAMP)
 # Every step runs even when one fails, so a broken unit test still shows the sign-off verdicts.
 test: build
 	@status=0; \
-	for step in "$(PY) -m pytest -q" "$(PY) -m carrel.checks.deck signoff/rules/poly9_capm10.drc build/gds/*.gds" \
+	for step in "$(PY) -m pytest -q" "$(RULES)" \
 			"signoff run signoff/primitives.toml" "signoff run signoff/preamp.toml" \
 			"$(PY) -m designs.preamp.analysis.proofs"; do \
 		start=$$(date +%s); \

@@ -217,20 +217,18 @@ def decap(name, width, height, mim=False, length=None, finger=None, kit="sky130A
                 raise PrimitiveError(f"{name}: a {what} of {value} nm holds no MIM plate clear of the decap rows, "
                                      f"which needs {least} nm ({_PLATE_RULES})")
 
-    fit = _columns(width, length)
-    stack = fit and _stack(height, fit[1], finger)
+    fit = _columns(width, length, mim)
+    stack = fit and _stack(height, fit[1], finger, mim)
     if not fit or not stack:
-        least = smallest_box(length, finger)
-        raise PrimitiveError(f"{name}: a box of {width} x {height} nm is too small for one decap unit, "
-                             f"which needs {least[0]} x {least[1]} nm")
-    if mim:
-        fit = _columns(width, length, mim=True)
-        stack = fit and _stack(height, fit[1], finger, mim=True)
-        if not fit or not stack:
-            least = smallest_box(length, finger, mim=True)
-            raise PrimitiveError(f"{name}: a box of {width} x {height} nm holds no MIM plate clear of the decap rows, "
-                                 f"which needs {least[0]} x {least[1]} nm for one unit with a plate over each gate "
-                                 f"({_PLATE_RULES})")
+        rows_fit = _columns(width, length)
+        if not mim or not rows_fit or not _stack(height, rows_fit[1], finger):
+            least = smallest_box(length, finger)
+            raise PrimitiveError(f"{name}: a box of {width} x {height} nm is too small for one decap unit, "
+                                 f"which needs {least[0]} x {least[1]} nm")
+        least = smallest_box(length, finger, mim=True)
+        raise PrimitiveError(f"{name}: a box of {width} x {height} nm holds no MIM plate clear of the decap rows, "
+                             f"which needs {least[0]} x {least[1]} nm for one unit with a plate over each gate "
+                             f"({_PLATE_RULES})")
     per_row, length = fit
     rows, finger = stack
 
