@@ -10,9 +10,11 @@ Vbias vdd_bias 0 {vdd}
 * drawn yet. The cascode and shift currents are a reference voltage over an xhigh_po
 * resistor, as the bias cell will make them, so that their drop over a resistor of the same
 * kind does not move with the resistor corner. The shift current is PTAT.
-XMPB vbp vbp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt W=80 L=2 nf=8
+* Each diode is drawn in the finger of the devices it biases (5 um on vbp and vbn, 2.5 um
+* on vbs), so that both sit in one bin of the kit's model.
+XMPB vbp vbp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt W=80 L=2 nf=16
 IBP vbp 0 33u
-XMNB vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1
+XMNB vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2
 IBN vdd_bias vbn 10u
 
 VREFC reference_c 0 0.38
@@ -26,7 +28,7 @@ BREFS reference_s 0 v=0.38*(temper+273.15)/300.15
 XRREFS reference_s sense_s 0 sky130_fd_pr__res_xhigh_po_0p69 l=12.05
 VSENSES sense_s 0 0
 FSB vdd_bias vbs VSENSES 1
-XMSB vbs vbs 0 0 sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1
+XMSB vbs vbs 0 0 sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=4
 
 * CELL
 XDUT in out vdd 0 vbp vbn vbc vbs fbcell

@@ -204,7 +204,7 @@ The stage-1 cell that fixes S1 (cascode, shift at the follower gate, PTAT shift 
      - The PTAT shift generator has a zero-current state and no start-up. With no shift current A1 at sf_85 falls from 58 to 9.2 while the channel still gives an output.
      - binding rows at hot corners
      - The bias cell's PTAT core gets a start-up.
-     - The bias cell's core has a start-up. From a supply ramp with no nodeset the channel reaches its operating point at every corner (DC table of the channel). Without the start-up switch the core stays off at 11 of the 15 corners, and tests/test_dc.py keeps the tt_27 case
+     - The bias cell's core has a start-up. From a supply ramp with no nodeset the channel reaches its operating point at every corner (DC table of the channel). Without the start-up switch the core stays off at the six -40 C corners (11 of 15 with the first sizes), and tests/test_dc.py keeps the tt_m40 case
    * - C10
      - With the cascode, halving the input width makes the rise faster (6.69 to 6.15 ns at tt_27, 7.42 to 6.81 ns at ss_85), so the planted fault cannot break a maximum-rise row.
      - sign-off at release
@@ -314,7 +314,7 @@ Each case of the reviews above against the sized channel. The figures are from t
      - As L2 and S2.
    * - C8
      - open
-     - The device boxes of the sizing add to 7284 um2, and with the drawn stage-1 cell's allowance (2.815) the channel would be about 20500 um2. The stage-1 cell with its larger capacitors measures 12825 um2.
+     - Every instance of the channel netlist drawn by its primitive takes 11558 um2 before any wiring (A1 below; channel analysis, Area). The stage-1 cell of the first placement measures 12825 um2.
    * - C9
      - closed
      - The supply ramp reaches the operating point at every corner; without the start-up switch the core stays off (tests/test_dc.py).
@@ -407,3 +407,23 @@ After the primitives landed, the kit's older KLayout deck (sky130A.lydrc, FEOL o
      - resistor arrays
      - poly.9 in the same own deck, measured with ``transparent``. The planted fault res_array_spacing keeps its 180 nm cut for signoff's drc.
      - tests/test_own_deck.py (475 nm from poly, diff, tap or another body fails and 480 nm passes; the 280 nm cut of tests/faults/res_array_spacing_280.patch on a copy fails); the res_array_spacing fault of signoff/primitives.toml
+
+The area floor
+--------------
+
+The plan's review of the area floor (Design review of the plan, section The area floor) found that the project's estimate counted too little, and that the sizing could not be drawn. The case, against the project as it stands:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - A1
+     - The estimate gave 7284 um2 where the devices drawn by the primitives take 12189 um2: it counted each sizing entry once (``bias.branch`` is used three times and ``channel.filter_resistor`` five times), left out dummies, tap strips and end columns, and never asked a primitive to draw. 14 sizes could not be drawn: odd finger counts, fingers whose half falls off the 5 nm grid, fingers too narrow for a source and a drain track, and MOS capacitors whose drain is their source net.
+     - binding row (area)
+     - ``designs.preamp.analysis.channel_area`` draws every instance of the built netlist with its primitive, each into its own GDS, and sums the boxes read back; a refused device stops it with the primitive's message. Every device of the sizing is drawable: even finger counts, fingers on the grid and wide enough, the vbp mirror and the loads in 5 um fingers so that they stay in one bin of the kit's model, and the start-up pull-up at the narrowest unit with its gate on core. ``mos_array`` takes ``dummies=0`` for a single device and draws a MOS capacitor. The drawn floor is 11558 um2; the cuts that bring it toward 6500 um2 are the area sizing's.
+     - tests/test_area.py (an entry used three times counted three times, every refusal listed with the primitive's message, two small arrays against their hand boxes, the floor against the GDS boxes, netlist and sizing that disagree); tests/test_primitives.py (no dummy drawn with 0, the netlist unchanged, 0 refused for two groups, the MOS capacitor); prim_moscap and prim_bare_array in ``signoff run signoff/primitives.toml``; miss:channel_area

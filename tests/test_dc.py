@@ -182,10 +182,14 @@ def test_stage_two_output_against_its_resistors(typical, netlist, tmp_path):
 
 
 def test_channel_without_its_start_up_stays_off(netlist, tmp_path):
-    """A copy of the channel whose start-up switch is cut out: the ramp check must see it stay off."""
+    """A copy of the channel whose start-up switch is cut out: the ramp check must see it stay off
+    at tt_m40. With the drawable sizes leakage starts the copy at tt_27 and the other warm
+    corners, so the cold corner holds the case."""
     text = netlist.read_text()
     assert "XMSTARTSWITCH " in text
     broken = tmp_path / "preamp_channel.spice"
     broken.write_text("\n".join(line for line in text.splitlines() if not line.startswith("XMSTARTSWITCH ")) + "\n")
-    found = dc.table(tmp_path / "runs", 2, broken, names=["tt_27"], progress=None)[0]
-    assert not found.started()
+    found = {point.corner: point for point in dc.table(tmp_path / "runs", 2, broken, names=["tt_27", "tt_m40"],
+                                                       progress=None)}
+    assert not found["tt_m40"].started()
+    assert found["tt_27"].started()

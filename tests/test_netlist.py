@@ -55,6 +55,28 @@ def test_misspelt_field_names_the_key(sizing):
         section(broken, "stage2")
 
 
+@pytest.mark.parametrize("field, value, message", [
+    ("dummies", -1, "bias.start_sense.dummies: -1 is not a whole number of 0 or more"),
+    ("dummies", 0.5, "bias.start_sense.dummies: 0.5 is not a whole number of 0 or more"),
+    ("dummies", True, "bias.start_sense.dummies: True is not a whole number of 0 or more"),
+    ("rows", 0, "bias.start_sense.rows: 0 is not a whole number of 1 or more"),
+])
+def test_a_drawing_field_out_of_range_names_the_key(sizing, field, value, message):
+    with pytest.raises(SizingError, match=message):
+        section(changed(sizing, f"bias.start_sense.{field}", value), "bias")
+
+
+@pytest.mark.parametrize("field, value", [("dummies", 0), ("dummies", 2), ("rows", 1)])
+def test_a_drawing_field_leaves_the_netlist_as_it_was(sizing, netlists, field, value):
+    drawn = channel_netlists(changed(sizing, f"bias.start_sense.{field}", value), SIZING)
+    assert drawn == netlists
+
+
+def test_a_drawing_field_on_a_resistor_stops(sizing):
+    with pytest.raises(SizingError, match=r"bias\.core_resistor: unknown key 'dummies'"):
+        section(changed(sizing, "bias.core_resistor.dummies", 0), "bias")
+
+
 def test_misspelt_device_names_the_key(sizing):
     broken = changed(sizing, "stage3.inptu", sizing["stage3"]["input"])
     with pytest.raises(SizingError, match=r"stage3\.inptu is not a device"):

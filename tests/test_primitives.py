@@ -23,7 +23,11 @@ def _gates(canvas):
     return list((poly & diff).merged().each())
 
 
-@pytest.mark.parametrize("name", ["prim_mirror", "prim_mirror_1to4", "prim_diffpair", "prim_mos_array", "prim_native_array"])
+ARRAYS = ["prim_mirror", "prim_mirror_1to4", "prim_diffpair", "prim_mos_array", "prim_native_array", "prim_moscap",
+          "prim_bare_array"]
+
+
+@pytest.mark.parametrize("name", ARRAYS)
 def test_layout_gates_equal_the_netlist(cells, name):
     primitive = cells[name]
     gates = _gates(primitive.canvas)
@@ -38,7 +42,7 @@ def test_layout_gates_equal_the_netlist(cells, name):
     assert len(lines) == len(primitive.devices)
 
 
-@pytest.mark.parametrize("name", ["prim_mirror", "prim_mirror_1to4", "prim_diffpair", "prim_mos_array", "prim_native_array"])
+@pytest.mark.parametrize("name", ARRAYS)
 def test_ports_are_labelled_on_met3_lines_of_the_grid(cells, name):
     primitive = cells[name]
     column = primitive.grids.column
@@ -107,8 +111,10 @@ def test_an_array_refuses_rows_it_cannot_draw():
     mos_array("a", "nfet_01v8_lvt", 1395, 500, same, ["AB"], "vss")
     with pytest.raises(PrimitiveError, match="1390 nm finger holds 2 source and drain tracks, and a row needs 3"):
         mos_array("a", "nfet_01v8_lvt", 1390, 500, same, ["AB"], "vss")
-    with pytest.raises(PrimitiveError, match="dummy"):
+    with pytest.raises(PrimitiveError, match="groups A, B must match, so each row end takes 1 or more dummy units, not 0"):
         mos_array("a", "nfet_01v8_lvt", 2000, 500, same, ["AB"], "vss", dummies=0)
+    with pytest.raises(PrimitiveError, match="0 or more dummy units, not -1"):
+        mos_array("a", "nfet_01v8_lvt", 2000, 500, {"A": same["A"]}, ["AA"], "vss", dummies=-1)
     with pytest.raises(PrimitiveError, match="are not the nets"):
         mos_array("a", "nfet_01v8_lvt", 2000, 500, same, ["AB"], "vss", ports=["da", "db"])
 
@@ -149,3 +155,33 @@ def test_a_gate_contact_clears_the_tap_of_the_row_above(flavour):
         plan = RowPlan(flavour, finger, 500)
         clearance = plan.height - TAP_WIDTH // 2 - (plan.contact + rule_nm("licon.1"))
         assert clearance >= rule_nm("licon.9 + psdm.5a"), f"{flavour}, {finger} nm"
+
+
+# NO DUMMIES
+
+def test_no_dummy_is_drawn_with_none():
+    single = {"A": Group("m", "d", "g", "vss")}
+    bare = mos_array("bare", "nfet_01v8_lvt", 2000, 1000, single, ["AA", "AA"], "vss", dummies=0)
+    padded = mos_array("padded", "nfet_01v8_lvt", 2000, 1000, single, ["AA", "AA"], "vss")
+    assert [slot for _, _, slot in bare.slots] == ["A"] * 4
+    assert [name for name, _, _ in bare.devices] == ["m"]
+    # the device itself is the same; only the dummies' line goes
+    lines = lambda primitive: [line for line in primitive.netlist.splitlines() if line.startswith("X")]
+    assert lines(bare) == [line for line in lines(padded) if not line.startswith("Xdummy")]
+    assert len(_gates(bare.canvas)) == 8
+    assert len(_gates(padded.canvas)) == 16
+    assert bare.canvas.bbox().width() < padded.canvas.bbox().width()
+
+
+def test_a_mirror_without_dummies_stops():
+    with pytest.raises(PrimitiveError, match="must match"):
+        mirror("m", "nfet_01v8_lvt", 4000, 1000, ratio=1, reference_units=2, dummies=0)
+    with pytest.raises(PrimitiveError, match="must match"):
+        diffpair("pair", "nfet_01v8_lvt", 2000, 500, units=2, dummies=0)
+
+
+def test_a_mos_capacitor_ties_its_drain_to_its_source(cells):
+    capacitor = cells["prim_moscap"]
+    assert capacitor.netlist.splitlines()[1] == ("Xcapacitor vss top vss vss sky130_fd_pr__nfet_01v8_lvt "
+                                                 "W=40 L=2 nf=8")
+    assert sorted(capacitor.buses) == ["top", "vss"]

@@ -8,6 +8,8 @@ from carrel.devices.mos import DeviceError
 
 MACROS = Path(__file__).parent
 FIELDS = {"mos": ("flavour", "w", "l", "nf"), "resistor": ("w", "l", "segments"), "capacitor": ("w", "l")}
+# How a primitive draws the device, never what it simulates: dummy units at each row end, rows
+LAYOUT_FIELDS = {"mos": {"dummies": 0, "rows": 1}}      # field -> least value
 
 
 class SizingError(ValueError):
@@ -41,9 +43,11 @@ def device(key, kind, entry):
     """One sizing entry as a checked device; key names it in every error."""
     if not isinstance(entry, dict):
         raise SizingError(f"{key}: expected a table of {', '.join(FIELDS[kind])}, not {entry!r}")
-    unknown = sorted(set(entry) - set(FIELDS[kind]))
+    takes = FIELDS[kind] + tuple(LAYOUT_FIELDS.get(kind, ()))
+    unknown = sorted(set(entry) - set(takes))
     if unknown:
-        raise SizingError(f"{key}: unknown key {unknown[0]!r}; a {kind} entry takes {', '.join(FIELDS[kind])}")
+        raise SizingError(f"{key}: unknown key {unknown[0]!r}; a {kind} entry takes {', '.join(takes)}")
+    layout_fields(key, kind, entry)
     try:
         if kind == "mos":
             if not isinstance(entry.get("flavour"), str):
@@ -56,6 +60,18 @@ def device(key, kind, entry):
         return capacitor.check(float(_value(key, entry, "w")), float(_value(key, entry, "l")))
     except DeviceError as error:
         raise SizingError(f"{key}: {error}") from None
+
+
+def layout_fields(key, kind, entry):
+    """The drawing fields that one sizing entry gives, checked."""
+    given = {}
+    for field, least in LAYOUT_FIELDS.get(kind, {}).items():
+        if field in entry:
+            value = entry[field]
+            if isinstance(value, bool) or not isinstance(value, int) or value < least:
+                raise SizingError(f"{key}.{field}: {value!r} is not a whole number of {least} or more")
+            given[field] = value
+    return given
 
 
 def section(sizing, name, allowed, path="sizing", layout_keys=(), together=None):

@@ -38,6 +38,14 @@ class Primitive:
     buses: dict = field(default_factory=dict)   # net -> met3 column
 
 
+def units_of(device):
+    """Two-finger units of a checked Mos; a unit shares its drain between its two fingers."""
+    if device.nf % 2:
+        raise PrimitiveError(f"{device.flavour} W = {device.w:g} um nf = {device.nf}: an odd finger count, and a unit of "
+                             "the array is two fingers that share a drain")
+    return device.nf // 2
+
+
 def _row_nets(letters, groups):
     sources = sorted({groups[letter].source for letter in letters})
     if len(sources) != 1:
@@ -46,9 +54,8 @@ def _row_nets(letters, groups):
     drains, gates = [], []
     for letter in letters:
         group = groups[letter]
-        if group.drain == group.source:
-            raise PrimitiveError(f"device {group.name} has its drain on its source net {group.source}")
-        if group.drain not in drains:
+        # A MOS capacitor has its drain on its source net, so its drain column takes the source track.
+        if group.drain != group.source and group.drain not in drains:
             drains.append(group.drain)
         if group.gate not in gates:
             gates.append(group.gate)
@@ -57,7 +64,8 @@ def _row_nets(letters, groups):
 
 def mos_array(name, flavour, finger, length, groups, pattern, body, ports=None, dummies=1, kit="sky130A"):
     """finger and length in nm; groups maps a pattern letter to its Group; pattern lists the
-    rows from the bottom, one letter a unit."""
+    rows from the bottom, one letter a unit. A single group whose matching does not matter may
+    take dummies=0; two or more groups keep a dummy at each row end."""
     require_kit(kit)
     if not pattern or any(not row for row in pattern):
         raise PrimitiveError(f"{name}: the pattern needs at least one unit in every row")
@@ -69,8 +77,11 @@ def mos_array(name, flavour, finger, length, groups, pattern, body, ports=None, 
     unused = sorted(set(groups) - {letter for row in pattern for letter in row})
     if unused:
         raise PrimitiveError(f"{name}: groups {', '.join(unused)} have no unit in the pattern")
-    if not isinstance(dummies, int) or dummies < 1:
-        raise PrimitiveError(f"{name}: each row end takes 1 or more dummy units, not {dummies!r}")
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
+        raise PrimitiveError(f"{name}: each row end takes 0 or more dummy units, not {dummies!r}")
+    if dummies == 0 and len(groups) > 1:
+        raise PrimitiveError(f"{name}: groups {', '.join(sorted(groups))} must match, so each row end takes 1 or more "
+                             "dummy units, not 0")
     rows = [_row_nets(row, groups) for row in pattern]
 
     plan = RowPlan(flavour, finger, length, gate_tracks=max(len(gates) for _, _, gates in rows))
@@ -111,7 +122,10 @@ def mos_array(name, flavour, finger, length, groups, pattern, body, ports=None, 
             taps.append((source, first + 1, source_track))
         else:
             group = groups[slot]
-            taps.append((group.drain, first + 1, track(row_index, plan.sd_tracks[1 + drains.index(group.drain)])))
+            if group.drain == source:
+                taps.append((source, first + 1, source_track))
+            else:
+                taps.append((group.drain, first + 1, track(row_index, plan.sd_tracks[1 + drains.index(group.drain)])))
             taps.append((group.gate, first + 1, track(row_index, plan.gate_track_heights[gates.index(group.gate)])))
         for net, column, height in taps:
             wires.setdefault((net, height), set()).add(column)

@@ -17,6 +17,11 @@ def primitives():
                   ports=["da", "db", "ga", "gb", "vdd"]),
         mos_array("prim_native_array", "nfet_03v3_nvt", 2000, 500, {"A": Group("follower", "vdd", "gate", "out")},
                   ["AAAA"], "vss", ports=["gate", "out", "vdd", "vss"]),
+        # no dummies: a MOS capacitor, its drain on its source, and a single device of two units
+        mos_array("prim_moscap", "nfet_01v8_lvt", 5000, 2000, {"A": Group("capacitor", "vss", "top", "vss")},
+                  ["AA", "AA"], "vss", ports=["top", "vss"], dummies=0),
+        mos_array("prim_bare_array", "pfet_01v8_lvt", 975, 1000, {"A": Group("switch", "d", "g", "s")}, ["AA"], "vdd",
+                  ports=["d", "g", "s", "vdd"], dummies=0),
         res_array("prim_res_array", 9000, 4, 1.41),
         res_array("prim_res_parallel", 1000, 4, 0.69, connection="parallel"),
     ]

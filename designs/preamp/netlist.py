@@ -29,13 +29,39 @@ CHANNEL = {
     "injection": ("capacitor", True),
 }
 SECTIONS = {"fbcell": GAIN_CELL, "stage2": GAIN_CELL, "stage3": GAIN_CELL, "bias": BIAS_CELL, "channel": CHANNEL}
-LAYOUT_KEYS = {"fbcell": ("rows",)}
+# rows: the stage-1 placement of designs/preamp/layout.py; groups: devices drawn in one array
+LAYOUT_KEYS = {"fbcell": ("rows", "groups"), "stage2": ("groups",), "stage3": ("groups",), "bias": ("groups",),
+               "channel": ("groups",)}
+
+# SIZING ENTRY OF EACH INSTANCE OF THE TEMPLATES
+# by the instance's name without its X and, for a resistor, without its segment index
+GAIN_CELL_INSTANCES = {
+    "MIN": "input", "MCASCODE": "cascode", "MLOAD": "load", "MFOLLOWER": "follower", "MSINK": "follower_sink",
+    "RSHIFT": "shift", "CBYPASS": "bypass", "MSHIFT": "shift_sink", "RFEEDBACK": "feedback", "RSERIES": "series",
+    "CMILLER": "miller", "MOFFSET": "offset",
+}
+BIAS_INSTANCES = {
+    "MCOREDIODE": "core_diode", "MCORESOURCE": "core_source", "RCORE": "core_resistor", "MCOREMIRROR": "core_mirror",
+    "MCOREREFERENCE": "core_reference", "MSTARTPULLUP": "start_pullup", "MSTARTSENSE": "start_sense",
+    "MSTARTSWITCH": "start_switch", "MBRANCHFOLLOWER": "branch", "MBRANCHSHIFT": "branch", "MBRANCHOFFSET": "branch",
+    "MFOLLOWERREFERENCE": "follower_reference", "MSHIFTREFERENCE": "shift_reference",
+    "MBRANCHCASCODE": "cascode_branch", "MCASCODEREFERENCE": "cascode_reference", "RCASCODEUPPER": "cascode_upper",
+    "RCASCODELOWER": "cascode_lower", "MOFFSETREFERENCE": "offset_reference",
+}
+CHANNEL_INSTANCES = {
+    "RFILTERLOAD": "filter_resistor", "RFILTERFOLLOWER": "filter_resistor", "RFILTEROFFSET": "filter_resistor",
+    "RFILTERSHIFT": "filter_resistor", "RFILTERCASCODE": "filter_resistor", "MFILTERSHIFT": "filter_shift",
+    "MFILTERCASCODE": "filter_cascode", "CINJECTION": "injection",
+}
+INSTANCES = {"fbcell": GAIN_CELL_INSTANCES, "stage2": GAIN_CELL_INSTANCES, "stage3": GAIN_CELL_INSTANCES,
+             "bias": BIAS_INSTANCES, "channel": CHANNEL_INSTANCES}
 SHIFT_NETWORK = ("shift", "bypass", "shift_sink")
 
 STAGES = (("fbcell", "fbcell"), ("stage2", "fbcell_stage2"), ("stage3", "fbcell_stage3"))
 BIAS = "preamp_bias"
 CHANNEL_NAME = "preamp_channel"
 CHANNEL_PINS = ("in", "tin", "out", "vdd", "vdd_out", "vss")
+SUBCKT_SECTIONS = {name: key for key, name in STAGES} | {BIAS: "bias", CHANNEL_NAME: "channel"}
 
 
 def section(sizing, name, path="sizing"):

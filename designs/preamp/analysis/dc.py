@@ -225,6 +225,8 @@ def node_voltages(log):
 def first_sane(corner, found, mos, root):
     for method in METHODS:
         name = f"op {method} {corner.name}"
+        if name not in found:
+            break
         point = read(corner, found[name], mos)
         if point.sane():
             point.method = method
@@ -272,14 +274,23 @@ def small_signal(corner, folder, netlist_path=NETLIST):
 def table(folder, workers=8, netlist_path=NETLIST, names=None, progress=print):
     """Operating point and start-up of the channel at the locked corners, in their order."""
     chosen = [corner for corner in preamp.locked_corners() if names is None or corner.name in names]
-    jobs, lists = {}, {}
-    for corner in chosen:
-        for method in METHODS:
+    lists, found = {}, {}
+    # The ways to the operating point run in rounds, as sane_point tries them one after the
+    # other: a corner takes the next way only where every earlier one left the rails.
+    waiting = list(chosen)
+    for round_index, method in enumerate(METHODS):
+        jobs = {}
+        for corner in waiting:
             text, mos = op_deck(corner, netlist_path, method)
             jobs[f"op {method} {corner.name}"] = (text, ())
-        jobs[f"ramp {corner.name}"] = (ramp_deck(corner, netlist_path), ())
-        lists[corner.name] = mos
-    found = spice.run_many(jobs, Path(folder), workers, progress, keep_logs=True)
+            lists[corner.name] = mos
+            if round_index == 0:
+                jobs[f"ramp {corner.name}"] = (ramp_deck(corner, netlist_path), ())
+        found |= spice.run_many(jobs, Path(folder), workers, progress, keep_logs=True)
+        waiting = [corner for corner in waiting
+                   if not read(corner, found[f"op {method} {corner.name}"], lists[corner.name]).sane()]
+        if not waiting:
+            break
     points = []
     for corner in chosen:
         point = first_sane(corner, found, lists[corner.name], Path(folder))

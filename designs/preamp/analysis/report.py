@@ -183,12 +183,10 @@ def channel_study(folder, workers, points, netlist=dc.NETLIST, sizing_path=SIZIN
              for name in fault_corners]
     faults = response.fault_figures(folder / "faults", cases, workers, progress=None, nodesets=nodesets)
 
-    table = channel_area.channel_table(load_sizing(sizing_path), str(sizing_path))
     return {"figures": results, "small": small, "transimpedance": transimpedance, "ac_band": response.AC_BAND,
             "pole_ceiling": response.POLE_CEILING, "noisiest": noisiest, "budget": budget, "hungriest": hungriest,
             "silicon_supplies": silicon_rows(supplies), "faults": faults,
-            "fault_corners": fault_corners,
-            "area_table": channel_area.markdown(table), "area": table}
+            "fault_corners": fault_corners}
 
 
 def silicon_rows(supplies):
@@ -228,6 +226,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     start = time.time()
     folder = Path(arguments.folder)
+    # The area floor first: it takes seconds, and a device that no primitive draws stops the run.
+    area = channel_area.estimate(load_sizing(SIZING_PATH), Path(dc.NETLIST).read_text(), str(SIZING_PATH),
+                                 folder / "area")
+    print(f"area floor {area.floor:.1f} um2 in {len(area.cells)} drawn cells, one GDS each in {area.folder}")
     if not arguments.skip_tables:
         gmid.main(["--out", str(gmid.TABLES), "--workers", str(min(arguments.workers, gmid.MAX_WORKERS)),
                    "--runs", str(folder / "gmid")])
@@ -250,7 +252,7 @@ def main(argv=None):
         "measurement": measurement, "noise_table": noise_table, "tables": table_summary(),
         "tolerance": cell_checks.TOLERANCE, "noise_tolerance": noise.TOLERANCE,
         "channel": channel, "channel_findings": dc.findings(channel), "ramp": dc.RAMP, "settle": dc.SETTLE,
-        "early": dc.EARLY} | study)
+        "early": dc.EARLY, "area": area, "area_table": channel_area.markdown(area)} | study)
     print(f"wrote {arguments.note} in {minutes:.1f} min")
     checks.require(rows, pending_rows())
 

@@ -47,12 +47,12 @@ The primitives are placed and routed with laygo2 (its grids, templates, `place`,
 | `carrel/devices` | base devices drawn with klayout.db (nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, res_xhigh_po, substrate and n-well taps), the two-finger units and row ends of a MOS row (`row.py`), their test cells, and the routing helpers |
 | `carrel/templates.py` | laygo2 templates over the base cells and vias, and the export of a laygo2 design to klayout.db |
 | `carrel/netlist` | the Jinja2 rendering, the device macros that every design's templates share, and the checks of a sizing file against a design's list of devices |
-| `carrel/analysis` | what any block's study uses: corner headers, the ngspice runner, the operating-point reader, gm/ID tables from ngspice sweeps, small-signal networks in sympy and lcapy, the terms of the hand noise formula with the xhigh_po body stand-ins, rational fits of AC runs, the xhigh_po resistors at their silicon values, and the drawn area of a device |
+| `carrel/analysis` | what any block's study uses: corner headers, the ngspice runner, the operating-point reader, gm/ID tables from ngspice sweeps, small-signal networks in sympy and lcapy, the terms of the hand noise formula with the xhigh_po body stand-ins, rational fits of AC runs, the xhigh_po resistors at their silicon values, and a netlist's devices drawn by their primitives, each box read back from its GDS |
 | `carrel/checks` | the runner of the project's own KLayout rule deck (`deck.py`), which fails on any marker and on a run it cannot read |
 | `carrel/benches` | the noise bench in signoff's command form, which puts the xhigh_po stand-ins into a design's deck (`--deck`, `--cell`) |
-| `carrel/primitives` | the MOS array with dummies, the current mirror, the common-centroid differential pair, the segmented resistor array, the tap guard ring and the decap filler on the laygo2 grids, their test cells (`cells.py`) and their density report; the placement blocks of the first gain cell (device rows, tap rings, met4 spines) and the met3 routing channel between them |
+| `carrel/primitives` | the MOS array with dummies (or none for a single device whose matching does not matter), the current mirror, the common-centroid differential pair, the segmented resistor array, the tap guard ring and the decap filler on the laygo2 grids, their test cells (`cells.py`) and their density report; the placement blocks of the first gain cell (device rows, tap rings, met4 spines) and the met3 routing channel between them |
 | `designs/preamp` | the channel: its sizing script and sizing file, netlist templates (`templates`), layout of the stage-1 cell, build, and the nodeset generator of `benches/channel_nodeset.spice` |
-| `designs/preamp/analysis` | the channel's study: the gain-cell model and its checks, the lcapy chain, the stage-1 noise terms, the DC table, pulses, silicon supply current, area estimate, `doc/analysis.md` with its template, and the proofs of the benches' gain and ENC |
+| `designs/preamp/analysis` | the channel's study: the gain-cell model and its checks, the lcapy chain, the stage-1 noise terms, the DC table, pulses, silicon supply current, the area floor drawn from every netlist instance, `doc/analysis.md` with its template, and the proofs of the benches' gain and ENC |
 | `benches` | ngspice decks that `signoff` runs on the extracted netlists, or on the schematic where there is no layout yet, the nodeset they share, and the two benches in signoff's command form (`silicon.py`, and the noise bench through `carrel.benches.noise`) |
 | `signoff` | sign-off configurations, the locked limits, the pending list, and the own rule deck `rules/poly9_capm10.drc` |
 | `tests` | unit tests; `tests/cases` holds inputs the project writes, `tests/fixtures` files taken from elsewhere, `tests/faults` the planted faults that signoff's faults check applies |

@@ -37,10 +37,10 @@ The stage-2 and stage-3 input devices run at 1.25 times the stage-1 input's curr
 `preamp_bias` is a subcircuit of its own, so that the four-channel array can share one.
 
 - **Core.** A beta multiplier: a diode-connected nfet and one eight times wider with an xhigh_po resistor in its source, closed by a pair of equal pfets. The wide device runs in weak inversion, so the resistor holds a voltage proportional to absolute temperature (59 to 88 mV over the locked corners in a DC run of the first channel sizes, whose core was the same) and the core current is that voltage over an xhigh_po resistor, 4.33 uA at tt_27.
-- **vbp** is the core's own pfet diode. Each load finger is one core finger, so stage 1 (80 fingers) carries 80 times the core current.
-- **Branches.** Three pfets of one core finger each feed the diodes of vbn (follower sinks), vbs (shift sinks) and vbo (offset sinks), and one of two fingers feeds the vbc multiplier.
+- **vbp** is the core's own pfet diode, one unit of two 5 um fingers. Every device on vbp has 5 um fingers, so stage 1 (160 fingers) carries 80 times the core current. A 10 um load finger, in another bin of the kit's model than the diode's, carried 16% less at sf_m40 (a DC run of this sizing with 10 um loads, outside the analysis), so the loads are drawn in the diode's finger.
+- **Branches.** Three pfets of one unit each feed the diodes of vbn (follower sinks), vbs (shift sinks) and vbo (offset sinks), and one of two units feeds the vbc multiplier. The diode, the core mirror and the branches are one matched row in the layout (the `vbp_mirror` group of the sizing).
 - **vbc** comes from a Vgs multiplier on a replica of the stage-1 cascode: two resistors of one kind hold vbc at 1.5 times the replica's Vgs. The input device's Vds is then about half a Vgs, which falls when hot, where the cascode needs the room, and does not move with the resistor corner.
-- **Start-up.** A long pfet with its gate at vss pulls the `start` node up while the core is off, and a switch from vbp into the core diode then draws current. Once the core runs, a sense device on the diode's gate holds `start` near vss (8 to 23 mV) and the switch is off.
+- **Start-up.** A long pfet with its gate on the core diode pulls the `start` node up while the core is off, and a switch from vbp into the core diode then draws current. Once the core runs, the diode's voltage turns the pull-up down and a sense device on the diode's gate holds `start` near vss (0 to 22 mV, DC table) and the switch is off. The gate was at vss while the pull-up was one 0.42 um finger; the narrowest unit that the array draws, two fingers of 0.975 um at L = 20 um, would draw about five times the current with its gate at vss (1.43 against 0.30 uA at tt_27 and 1.98 against 0.42 uA at fs_85, in a DC run of the single device with 1.2 V across it, outside the analysis).
 - **Offsets.** Both offset sinks are fingers of one mirror on vbo at L = 4 um, so their ratio is Rf2 / Rs3 = 2.7 and the stage-3 input current from Rs3 is cancelled over every corner. They lift the stage-2 output about 0.2 V, which leaves its input device room at the bottom of its swing.
 
 Every bias line is filtered in the channel by 500 kohm of xhigh_po. vbp is held by the gates of the three loads (about 20 pF), vbn by the follower sinks' gates and vbo by the offset sinks' gates, and vbs and vbc each by a 10 by 10 um nfet gate. Before vbn and vbo were filtered, the bias cell gave 720 e- of ENC at ss_hh_85, most of it from the reference devices and branches of those two lines, and the channel read 3000.4 e- there in the noise bench. With the filters it reads 2919 e- (Results on the schematic, below). The vbc filter matters twice: the multiplier's resistors are the noisiest source of the bias cell, and with vbc at AC ground Cm1 damps the stage-1 loop (an unfiltered vbc left a 15% undershoot).
@@ -68,4 +68,4 @@ Rise, gain, ENC and supply current meet the specification at every corner, and t
 
 Every operating point of the analysis is taken only when it lies inside the rails. The DC table tries source stepping, gmin stepping and plain Newton in turn (`designs/preamp/analysis/dc.py`), because each of them landed at some corner and sizing on a solution with nodes at several volts, and the pulse, noise and supply decks start from a nodeset of every node of that point. The signoff benches cannot choose a method per corner, so every one of them includes `benches/channel_nodeset.spice`, a nodeset of every named net at its tt_27 level, generated from this table's tt_27 point (`python -m designs.preamp.nodeset`). The kit's xhigh_po body turns to a negative resistance beyond about 10 V across a segment, which is what allows those solutions.
 
-Without its start-up switch the core stays off through the supply ramp at 11 of the 15 corners, and the channel then rests with no load current. Leakage starts it at tt_85, ff_85, fs_85 and ff_hh_85_1v14. The operating point finds the running state at every corner even without the switch, so only the ramp shows the fault. A test keeps the tt_27 case (`tests/test_dc.py`). These runs were made on a copy of the first channel sizes with the switch line removed, outside the analysis; the test repeats the tt_27 case on every build.
+Without its start-up switch the core stays off through the supply ramp at the six -40 C corners, and the channel then rests with no load current. Leakage starts it at the 27 and 85 C corners. With the first channel sizes it stayed off at 11 of the 15 corners and leakage started it only at tt_85, ff_85, fs_85 and ff_hh_85_1v14; which of the drawable sizes made the difference was not isolated. The operating point finds the running state at every corner even without the switch, so only the ramp shows the fault. These runs were made with the DC table's ramp on a copy of the netlist with the switch line removed, outside the analysis; a test repeats the tt_m40 case, where the copy stays off, and the tt_27 case, where it starts, on every build (`tests/test_dc.py`).

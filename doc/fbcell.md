@@ -29,11 +29,11 @@ Sizes live in `designs/preamp/sizing.toml`, which both the netlist template and 
 |---|---|---|---|
 | input | nfet_01v8_lvt | W 1500 um, L 0.35 um, 300 fingers | about 345 uA |
 | cascode | nfet_01v8_lvt | W 750 um, L 0.35 um, 150 fingers | |
-| load | pfet_01v8_lvt | W 800 um, L 2 um, 80 fingers | |
+| load | pfet_01v8_lvt | W 800 um, L 2 um, 160 fingers of 5 um, the vbp diode's finger | |
 | shift | res_xhigh_po_0p69 | two segments, 31 kohm | |
 | bypass | cap_mim_m3_1 | 20 by 20 um, about 0.8 pF | |
-| shift sink | nfet_01v8_lvt | W 5 um, L 1 um | about 5 uA, PTAT |
-| follower | nfet_03v3_nvt | W 10 um, L 0.5 um | about 55 uA |
+| shift sink | nfet_01v8_lvt | W 5 um, L 1 um, 2 fingers | about 5 uA, PTAT |
+| follower | nfet_03v3_nvt | W 10 um, L 0.5 um, 2 fingers | about 55 uA |
 | follower sink | nfet_01v8_lvt | W 50 um, L 1 um, 10 fingers | |
 | Rf1 | res_xhigh_po_1p41 | four segments, 9 kohm | |
 | Cm1 | cap_mim_m3_1 | 12 by 12 um, from the input to the cascode drain | |

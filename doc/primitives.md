@@ -40,12 +40,14 @@ The rows are placed with laygo2's `place` on the placement grid, and the straps,
 
 | primitive | pattern | nets | stops on |
 |---|---|---|---|
-| MOS array | rows of letters, one a unit, with dummy units at both ends of every row | one Group a letter: drain, gate and source | rows of unequal length, two sources in one row, a finger too narrow for its tracks, a net count over the met3 lines that fit, a gate length off the 10 nm step |
+| MOS array | rows of letters, one a unit, with dummy units at both ends of every row, or none for a single device with `dummies=0` | one Group a letter: drain, gate and source; a drain on the source net is a MOS capacitor | rows of unequal length, two sources in one row, a finger too narrow for its tracks, a net count over the met3 lines that fit, a gate length off the 10 nm step, `dummies=0` with two or more groups, an odd finger count (`units_of`) |
 | current mirror | a symmetric row of reference and output units, spread evenly | in (reference drain and every gate), out, and vss or vdd | an output unit count that is not whole, two odd counts a row, which no symmetric row holds (the message gives the doubled reference count that makes both even), a gate length off the 10 nm step |
 | differential pair | two rows, the second the first with the sides swapped, one shared source | d1, d2, g1, g2, tail, and the body | an odd unit count per side, a gate length off the 10 nm step |
 | resistor array | res_xhigh_po segments of one body width in a row, a dummy segment at each end | r0, r1, sub | a body width the kit does not model, segments under 0.5 um, a connection other than series or parallel |
 | guard ring | a closed p-tap ring on vss or n-tap ring on vdd round a box, with a label inside | vss or vdd | a box under 630 nm (p) or 1820 nm (n) across, or off the 5 nm grid, an empty label |
 | decap filler | rows of nfet_01v8_lvt units that fill a box, gate on vdd, and with `mim` a MIM plate inside every gate | vdd, vss | a box under 2840 x 2115 nm, and with `mim` under 9000 x 2955 nm or a given gate length under 1890 nm or finger under 1560 nm |
+
+A device whose matching does not matter (a MOS capacitor, a start-up device) may be drawn with `dummies=0`, and then its row ends close on its own outer source columns. The array refuses `dummies=0` where the pattern holds two groups, since those are drawn together to match. A group whose drain is its source net is a MOS capacitor: its drain columns take the row's source track, so it needs one track and its netlist line has drain, source and body on one net.
 
 In the MOS primitives every net gets one met3 line over the whole array, and its port is labelled on that line in the top cell. Each source, drain and gate reaches its line by a met2 track and a via2. Every primitive stops on the kit name nokit, since its rules and grids are those of sky130A. The kit and the base devices take gate lengths in 5 nm steps, but a row takes them in 10 nm steps only, because its met3 lines stand half a poly pitch from the columns and an odd multiple of 5 nm would put them off the 5 nm grid.
 
@@ -58,6 +60,8 @@ In the MOS primitives every net gets one met3 line over the whole array, and its
 | prim_diffpair | nfet_01v8_lvt | 2 | 0.5 | ABBA over BAAB | d1 d2 g1 g2 tail vss |
 | prim_mos_array | pfet_01v8_lvt | 2 | 0.5 | ABBAABBA over BAABBAAB | da db ga gb vdd |
 | prim_native_array | nfet_03v3_nvt | 2 | 0.5 | AAAA | gate out vdd vss |
+| prim_moscap | nfet_01v8_lvt | 5 | 2 | AA over AA, no dummies, drain and source on vss | top vss |
+| prim_bare_array | pfet_01v8_lvt | 0.975 | 1 | AA, no dummies | d g s vdd |
 
 | cell | content | ports |
 |---|---|---|
