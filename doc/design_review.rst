@@ -325,7 +325,7 @@ Each case of the reviews above against the sized channel. The figures are from t
 Outcome on the schematic benches
 --------------------------------
 
-The cases above that the benches now judge through ``signoff run`` on the schematic at the 15 locked corners (``doc/schematic_results.md``):
+The cases above that the benches now judge through ``signoff run`` on the schematic at the 15 locked corners (``doc/schematic_results.md``, the run of e5a06d5):
 
 .. list-table::
    :header-rows: 1
@@ -335,16 +335,16 @@ The cases above that the benches now judge through ``signoff run`` on the schema
      - bench and figure
      - row
    * - S2
-     - silicon: 0.472 to 0.9957 mA with every xhigh_po body at its silicon value, worst fs_85
-     - supply_current_silicon, met with 4.3 uA to spare
+     - silicon: 0.476 to 0.9914 mA with every xhigh_po body at its silicon value, worst fs_85
+     - supply_current_silicon, met with 8.6 uA to spare
    * - C6
-     - noise: a 4kT/R stand-in across every xhigh_po body of the netlist that signoff hands the bench; ENC 2288 to 2919 e-
+     - noise: a 4kT/R stand-in across every xhigh_po body of the netlist that signoff hands the bench; ENC 2244 to 2861 e-
      - enc, met; the proof holds ENC within 0.5% of the hand formula at tt_27
    * - C9
-     - startup: the output 100 us after a 10 us supply ramp with no nodeset lies within 0.036 mV of the operating point at every corner
+     - startup: the output 100 us after a 10 us supply ramp with no nodeset lies within 0.030 mV of the operating point at every corner
      - startup and startup_settled, met
    * - C2, D1
-     - linearity: 0.70 to 6.39%, worst fs_m40, over 3% at nine corners
+     - linearity: 0.93 to 6.21%, worst fs_m40, over 3% at eight corners
      - preamp:spec:linearity/schematic, open with its attempts
    * - D4
      - every bench includes a nodeset of every named net at its tt_27 level, because the benches cannot pick a way to the operating point per corner; no run of the corners or of the 40 mismatch samples lands outside the rails

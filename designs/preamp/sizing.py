@@ -77,7 +77,7 @@ NO_MATCH = "no dummy units, since its matching does not matter"
 STAGE1 = {
     "input": fingers(NFET, INPUT_FINGER, 300, 0.35, "300 fingers at the load's current, 0.23 uA/um, weak inversion for noise"),
     "cascode": fingers(NFET, INPUT_FINGER, 150, 0.35, "half the input's width"),
-    "load": fingers(PFET, LOAD_FINGER, 160, 2.0, "160 fingers on vbp, 80 times the core's current, about 350 uA at tt_27; 5 um fingers like the vbp diode's, since a 10 um finger, in another bin of the kit's model, carried 16% less than its 5 um diode at sf_m40"),
+    "load": fingers(PFET, LOAD_FINGER, 160, 2.0, "160 fingers on vbp, 80 times the core's current, about 350 uA at tt_27; 5 um fingers like the vbp diode's, since with 10 um fingers, in another bin of the kit's model, the channel drew 16% less at sf_m40"),
     "follower": fingers(NATIVE, 5.0, 2, 0.5, "native follower, about 55 uA; two fingers, one unit"),
     "follower_sink": fingers(NFET, 5.0, 10, 1.0, "50 uA from vbn at 1 uA/um"),
     "shift_sink": fingers(NFET, 2.5, 2, 1.0, "5 uA from vbs, PTAT; two fingers, one unit"),

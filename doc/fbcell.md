@@ -42,13 +42,13 @@ Rf and the shift resistor are netlisted as their segments in series, as drawn, s
 
 ## Results
 
-The bench `benches/fbcell_loop.sp` loads the cell with Rf1 and the 6 kohm stage-2 input resistor Rs2 held at the input's DC level, and measures the loaded open-loop gain at 100 kHz with an AC current into `in`. Its bias is ideal sources into diode-connected kit devices, which stand in for the bias cell. Its operating point is found by source stepping, because plain Newton put 1.9 mA in the cascode at ff_hh_85_1v14. The figures below come from `signoff run signoff/preamp.toml` on the RC-extracted layout (`parasitics = "rc"`) at all 15 locked corners, in the `.ci/run` of this landing on a clean clone. The bench's cascode bias is a fixed 0.38 V drop, not the channel's Vgs multiplier, so the input device's Vds row describes the cell in this bench only (`miss:fbcell_bench_bias`).
+The bench `benches/fbcell_loop.sp` loads the cell with Rf1 and the 6 kohm stage-2 input resistor Rs2 held at the input's DC level, and measures the loaded open-loop gain at 100 kHz with an AC current into `in`. Its bias is ideal sources into diode-connected kit devices, which stand in for the bias cell. Its operating point is found by source stepping, because plain Newton put 1.9 mA in the cascode at ff_hh_85_1v14. The figures below come from `signoff run signoff/preamp.toml` on the RC-extracted layout (`parasitics = "rc"`) at all 15 locked corners, on commit e5a06d5. The bench's diodes are drawn in the fingers of the devices they bias (5 um on vbp and vbn, 2.5 um on vbs), so that each mirror sits in one bin of the kit's model; with the 10 um diodes of the earlier bench and the 5 um loads, A1 read 44.3 and Vds 299.0 mV at sf_85 (a run of the working tree before e5a06d5, whose load stood in 5 rows a column). The bench's cascode bias is a fixed 0.38 V drop, not the channel's Vgs multiplier, so the input device's Vds row describes the cell in this bench only (`miss:fbcell_bench_bias`).
 
 | row | limit | worst | corner | range |
 |---|---|---|---|---|
-| loaded A1 | at least 40 | 43.1 | sf_85 | 43.1 to 161.9 |
-| input device Vds | at least 300 mV | 302.6 mV | sf_85 | 302.6 to 326.2 mV |
-| load Vsd at the top of a 140 mV drain swing | at least 200 mV | 313.5 mV | fs_m40 | 313.5 to 708.2 mV |
+| loaded A1 | at least 40 | 46.7 | sf_85 | 46.7 to 163.5 |
+| input device Vds | at least 300 mV | 305.8 mV | sf_85 | 305.8 to 327.8 mV |
+| load Vsd at the top of a 140 mV drain swing | at least 200 mV | 304.2 mV | fs_m40 | 304.2 to 703.1 mV |
 
 Wire resistance costs A1. For the first cell (Rf1 of 4.5 kohm, Rs2 of 1 kohm, no Cm1) RC extraction gave 42.5 to 76.6, and capacitance-only extraction (CI run of commit 0b69682) A1 of 57.0 to 110.1, Vds of 310.2 to 327.2 mV and Vsd of 258.3 to 624.6 mV. The loss is largest at -40 C (A1 falls to 0.68 of its capacitance-only figure at ff_ll_m40) and least at 85 C (0.79 at fs_85), the way source degeneration by a fixed wire resistance would scale with the input device's gm. We have not isolated the cause beyond that comparison of the two runs. The channel's sizing has to keep A1 with margin under RC extraction, and the input device's source wiring is to be drawn for a few ohms.
 
@@ -59,11 +59,11 @@ The Vsd row subtracts the 140 mV swing from the quiescent figure, so it does not
 The layout is placed with klayout.db from the same sizing file. Devices are arrays of identical rows, each drawn by the base-device generator. Every terminal strap runs out to a vertical met4 spine of its net beside the array, and the spines rise to one met3 track per net above the cell, where the ports are labelled.
 
 - The input device and the cascode share one substrate tap ring. Each is split over two columns with a tap strip between them, so that no diffusion lies more than 15 um from a tap (Magic's LU.2 and LU.3).
-- The load sits in its own n-well with an n-tap ring and a middle strip.
+- The load sits in its own n-well with an n-tap ring and a middle strip. Its 5 um fingers stand in 10 rows a column, so that no diffusion lies more than 15 um from an n-tap.
 - The follower and both sinks share a second substrate ring. The native follower keeps 1 um more from its neighbours for its thick-oxide layers.
 - The resistors and both MIM capacitors (bypass and Cm1) stand to the right, each terminal brought to met4 where it lies.
 
-The cell passes the kit's DRC in KLayout and Magic, LVS and extraction. It measures 12825 um2 (10662 um2 before the bypass grew to 20 by 20 um and Cm1 was added), more than the whole channel's 10000 um2 limit. The load (1853 um2 of drawn diffusion at L = 2 um) and the input pair dominate. The MIM capacitors sit on met3 and met4 and could stand over the devices, which this placement does not do yet (`miss:channel_area`).
+The cell passes the kit's DRC in KLayout and Magic, LVS and extraction. It measures 13916 um2 (the run of e5a06d5; 12825 um2 with the 10 um load fingers, and 10662 um2 before the bypass grew to 20 by 20 um and Cm1 was added), more than the whole channel's 10000 um2 limit. The load and the input pair dominate. The MIM capacitors sit on met3 and met4 and could stand over the devices, which this placement does not do yet (`miss:channel_area`).
 
 ## Rules for the bias cell
 
