@@ -193,3 +193,8 @@ def test_channel_without_its_start_up_stays_off(netlist, tmp_path):
                                                        progress=None)}
     assert not found["tt_m40"].started()
     assert found["tt_27"].started()
+    # the ways to the operating point run in turn: a corner whose source stepping lands within
+    # the rails runs neither gmin stepping nor plain Newton
+    assert {point.method for point in found.values()} == {"source"}
+    for method in ("gmin", "newton"):
+        assert not spice.job_folder(tmp_path / "runs", f"op {method} tt_27").exists()
