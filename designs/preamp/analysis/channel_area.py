@@ -24,6 +24,11 @@ GUARDED = {"fbcell": "input", "stage2": "input", "stage3": "input"}
 KINDS = {mos.Mos: "mos", resistor.XhighPo: "resistor", capacitor.MimM3: "capacitor"}
 
 
+def cell_name(path):
+    """The drawn cell of an instance path: area_, then each name without its X, in lower case."""
+    return "area_" + "_".join(part[1:].lower() if part.upper().startswith("X") else part.lower() for part in path)
+
+
 @dataclass
 class Instance:
     section: str
@@ -38,7 +43,7 @@ class Instance:
 
     @property
     def cell(self):
-        return "area_" + "_".join(part[1:].lower() if part.upper().startswith("X") else part.lower() for part in self.path)
+        return cell_name(self.path)
 
 
 @dataclass
@@ -169,8 +174,7 @@ def estimate(sizing, text, path="sizing", folder=FOLDER):
         label = (instance.section, group, instance.path[:-1])
         if label not in grouped:
             grouped[label] = []
-            planned.append(("area_" + "_".join(part[1:].lower() for part in instance.path[:-1]) + f"_{group}",
-                            grouped[label]))
+            planned.append((cell_name(instance.path[:-1] + (group,)), grouped[label]))
         grouped[label].append((instance, device))
 
     cells, refused = [], []
