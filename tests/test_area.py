@@ -46,6 +46,7 @@ def test_a_subcircuit_used_twice_gives_its_devices_twice():
     ("not_an_instance.spice", "is not a subcircuit or kit device instance"),
     ("recursive.spice", "instantiates cell inside itself"),
     ("opening_continuation.spice", "a continuation line opens the text"),
+    ("nameless.spice", "a .subckt line without a name"),
 ])
 def test_a_garbled_netlist_stops(case, message):
     with pytest.raises(area.AreaError, match=message):
@@ -233,10 +234,16 @@ def test_largest_and_sums_in_both_orders(order):
     boxes = {"small": 10.0, "large": 250.0}
     cells = [area.Drawn(name, "stage" if name == "small" else "bias", (name,), (name,), "", None, box=boxes[name])
              for name in order]
-    assert area.largest(cells).name == "large"
+    assert [cell.name for cell in area.largest(cells, 1)] == ["large"]
+    assert [cell.name for cell in area.largest(cells, 2)] == ["large", "small"]
     sums, floor = area.by_section(cells, ["stage", "bias"])
     assert sums == {"stage": 10.0, "bias": 250.0}
     assert floor == 260.0
+
+
+def test_no_cells_to_compare_stops():
+    with pytest.raises(area.AreaError, match="no cells to compare"):
+        area.largest([], 1)
 
 
 def test_a_cell_of_an_unknown_section_stops():

@@ -62,10 +62,10 @@ def subcircuits(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            if current is not None:
-                raise AreaError(f".subckt {words[1]} opens inside {current}")
             if len(words) < 2:
                 raise AreaError(f"a .subckt line without a name: {line!r}")
+            if current is not None:
+                raise AreaError(f".subckt {words[1]} opens inside {current}")
             current = words[1]
             found[current] = []
         elif keyword == ".ends":
@@ -254,14 +254,8 @@ def ringed(canvas, label):
 
 def read_box(canvas, folder):
     """Write the cell to its own GDS under folder and read its box back, in um2."""
-    path = Path(folder) / f"{canvas.name}.gds"
-    canvas.write(path)
-    layout = kdb.Layout()
-    layout.read(str(path))
-    cell = layout.cell(canvas.name)
-    if cell is None:
-        raise AreaError(f"{path}: no cell {canvas.name} read back")
-    return cell.bbox().area() / NM2
+    canvas.write(Path(folder) / f"{canvas.name}.gds")
+    return gds_boxes(folder, [canvas.name])[canvas.name]
 
 
 def gds_boxes(folder, names):
@@ -292,7 +286,8 @@ def by_section(drawn, sections):
     return sums, sum(sums.values())
 
 
-def largest(drawn):
+def largest(drawn, count):
+    """The count cells of greatest box, largest first; ties go to the earlier name."""
     if not drawn:
         raise AreaError("no cells to compare")
-    return max(drawn, key=lambda cell: (cell.box, cell.name))
+    return sorted(drawn, key=lambda cell: (-cell.box, cell.name))[:count]

@@ -218,7 +218,7 @@ def markdown(result):
         count = sum(1 for cell in result.cells if cell.section == name)
         lines.append(f"| {name} | {count} | {summed:.1f} | {summed / result.floor:.1%} |")
     lines.append(f"| floor | {len(result.cells)} | {result.floor:.1f} | 100.0% |")
-    top = sorted(result.cells, key=lambda cell: (-cell.box, cell.name))[:6]
+    top = area.largest(result.cells, 6)
     lines += ["", "Largest cells: " + ", ".join(f"{cell.name} {cell.box:.0f} um2" for cell in top) + ".",
               f"Drawn floor: {result.floor:.1f} um2, the sum of the {len(result.cells)} cells' boxes read back from "
               f"their GDS. The area row's {LIMIT:.0f} um2 leaves an allowance of {LIMIT / result.floor:.2f} over it for "

@@ -1,0 +1,3 @@
+* a .subckt line without its name
+.subckt
+.ends
