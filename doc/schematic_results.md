@@ -10,7 +10,7 @@ Every deck instantiates `preamp_channel`, takes `{vdd}` from the corner and incl
 |---|---|---|---|
 | impulse | `benches/impulse.sp` | transient, -40 fC | gain_mv_fc, rise_ns, fall_ns |
 | noise | `benches/noise.sp` through `carrel.benches.noise` | .noise from 1 kHz to 1 GHz, 40 points a decade, and the -40 fC transient | enc_e, and the ENC of each device and resistor alone |
-| linearity | `benches/linearity.sp` | transients of -5, -10, -20, -40, -80, -120 and -150 fC with alterparam | max_dev_pct, slope_mv_fc |
+| linearity | `benches/linearity.sp` | transients of -5, -10, -20, -40, -80, -120 and -150 fC with alterparam, peaks at out, stage1 and stage2 | max_dev_pct, slope_mv_fc; stage1_dev_pct, stage1_slope_mv_fc, stage2_dev_pct, stage2_slope_mv_fc, not judged |
 | zin | `benches/zin.sp` | AC at 100 kHz, no detector | zin_ohm |
 | op | `benches/op.sp` | operating point, and 40 mismatch samples at tt_27 | idd_ma, vout_mv, the Vds of each input device and the cascode, the Vsd of each load |
 | cdet | `benches/cdet.sp` | the impulse at 5 and 15 pF in one run | gain_change_pct |
@@ -18,9 +18,11 @@ Every deck instantiates `preamp_channel`, takes `{vdd}` from the corner and incl
 | silicon | `benches/silicon.py` | operating point with every xhigh_po body at its silicon value for the corner's temperature | idd_ma |
 | startup | `benches/startup.sp` | both supplies ramped from 0 V in 10 us, no nodeset, to 110 us | startup_error_mv, settled_change_mv |
 
+The linearity deck takes the peak of each net as its largest excursion from its own baseline (average from 4 to 5 ns), with sign: stage1 swings positive for these charges, stage2 negative and out positive. Each net gets the same least-squares line through the origin, slope = sum(q p) / sum(q q), and the largest |p - slope q| / |slope q| in percent. signoff judges max_dev_pct, the figure of out, alone. The stage figures are printed so that we can read the linearity budget stage by stage. A stage with a peak under 0.01 mV, or with no net of its name, counts as flat. Its line is then zero, ngspice fails the divide, the run is void, and the deck prints no figure for that stage.
+
 The noise bench is a command. ngspice gives the body of the kit's res_xhigh_po no thermal noise, so `carrel.benches.noise` measures the body of every xhigh_po in the netlist that signoff hands it, at the corner, and puts a noise-only 4kT/R stand-in across each body before it runs the deck. The silicon bench rescales each body by the kit's tc1 and tc2, which ngspice leaves out of the body (review case S2).
 
-Our own measurement code in the decks (baseline, peak, 10-90% edges, the least-squares line, the gain change and the injection error) is tested in `tests/test_benches.py`. Those tests run each deck as written with a stand-in channel of ideal sources whose output is a known trapezoid, edges in both orders, negative-going pulses, compression just either side of 3%, and flat or stepped outputs that must fail.
+Our own measurement code in the decks (baseline, peak, 10-90% edges, the least-squares line, the gain change and the injection error) is tested in `tests/test_benches.py`. Those tests run each deck as written with a stand-in channel of ideal sources whose output is a known trapezoid, edges in both orders, negative-going pulses, compression just either side of 3%, and flat or stepped outputs that must fail. The linearity tests use a stand-in that also drives stage1 and stage2 (`tests/cases/benches/stages_channel.spice`): straight stages give 0%, stage 1 compressed by 5% at 150 fC gives the hand figure of 4.182%, unequal stage compressions in both orders keep their labels, and a flat stage, a stage under the floor and a channel without stage2 must fail.
 
 ## Operating point
 
