@@ -64,7 +64,7 @@ The DC table in `doc/analysis.md` (Channel operating point) gives every node, de
 | linearity, -5 to -150 fC | 0.85 to 6.73% | 3% |
 | gain change 5 to 15 pF | 8.4 to 13.1% | 15% (stretch) |
 
-Rise, gain, ENC and supply current meet the specification at every corner, and the rise misses its 8 ns target at ss_hh_85 and ff_hh_85_1v14. ENC misses its 2600 e- target at every 85 C corner. Linearity misses at eight corners, worst at -40 C, and stands in `signoff/pending` with the attempts that were made. The figures of this table are the analysis's (five charges); the benches that signoff runs give the same picture (`doc/schematic_results.md`). The trade between them runs through Cm1: a larger Cm1 holds the input step of a large charge and improves linearity, and costs ENC because the gain falls faster than the noise.
+Rise, gain, ENC and supply current meet the specification at every corner on the schematic, and the rise misses its 8 ns target at ss_hh_85 and ff_hh_85_1v14. ENC misses its 2600 e- target at every 85 C corner. Linearity misses at eight corners, worst at -40 C, and stands in `signoff/pending` with the attempts that were made. The figures of this table are the analysis's (five charges); the benches that signoff runs give the same picture (`doc/schematic_results.md`). The trade between them runs through Cm1: a larger Cm1 holds the input step of a large charge and improves linearity, and costs ENC because the gain falls faster than the noise.
 
 Every operating point of the analysis is taken only when it lies inside the rails. The DC table tries source stepping, gmin stepping and plain Newton in turn (`designs/preamp/analysis/dc.py`), because each of them landed at some corner and sizing on a solution with nodes at several volts, and the pulse, noise and supply decks start from a nodeset of every node of that point. The signoff benches cannot choose a method per corner, so every one of them includes `benches/channel_nodeset.spice`, a nodeset of every named net at its tt_27 level, generated from this table's tt_27 point (`python -m designs.preamp.nodeset`). The kit's xhigh_po body turns to a negative resistance beyond about 10 V across a segment, which is what allows those solutions.
 

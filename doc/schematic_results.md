@@ -58,7 +58,7 @@ Margins are taken at the worst corner, against the limit.
 | headroom_load3 | 300 mV | 569.2 mV | fs_m40 | 269.2 mV | met |
 
 - Every binding row but linearity is met on the schematic at all 15 corners. Linearity keeps `preamp:spec:linearity/schematic` in `signoff/pending` with its best figure and the attempts.
-- Two rows are met by a thin margin. The silicon supply current at fs_85 leaves 8.6 uA, and ENC at ss_hh_85 leaves 139 e- (4.3 uA and 81 e- at f228ab6). Extraction will add wiring capacitance at the input and resistance in the feedback paths, so both need a look once the channel is drawn.
+- Two rows are met by a thin margin. The silicon supply current at fs_85 leaves 8.6 uA, and ENC at ss_hh_85 leaves 139 e- (4.3 uA and 81 e- at f228ab6). With the drawn stage-1 cell, as extracted, in place of its schematic, the channel misses ENC at the 85 C corners and the rise time at ss_hh_85.
 - The test-injection row runs at the 11 corners that leave the capacitors nominal. At the four rescap corners the MIM moves with the kit (+14.6% at ss_hh_85, -13.3% at ff_ll_m40 in an earlier run of the same deck), which a calibration at the typical corner takes out.
 - The own rows on headroom use node voltages only, so they will hold the extracted netlist too. Their limits are 100 mV over the largest input-device Vdsat (70 mV at 85 C) and 50 mV over the largest load Vdsat (243 mV at fs_85), both from a run of the op bench with the devices' own vdsat at every corner.
 
